@@ -1,0 +1,35 @@
+# ----------------------------------------------------------------------------
+# chain.py    conversion gain and fundamental rejection
+# ----------------------------------------------------------------------------
+
+import math
+
+from harmix.bench import emf_amplitude, figure, main
+from harmix.frontend import IF_NOMINAL, tone_run
+
+WANTED_DBM = -50
+
+
+def chain(bench):
+    code, vctrl, lo = bench.tune_lo()
+
+    # wanted at the third harmonic, blocker at the fundamental, both 5 MHz above
+    wanted = tone_run(bench, "wanted", code, vctrl, 3 * lo + IF_NOMINAL, WANTED_DBM, 3)
+    blocker = tone_run(bench, "blocker", code, vctrl, lo + IF_NOMINAL, WANTED_DBM, 1)
+
+    _, if_wanted, out_wanted, pins_wanted = wanted
+    _, if_blocker, out_blocker, pins_blocker = blocker
+    gain = out_wanted / (emf_amplitude(WANTED_DBM) / 2)
+    rejection = (out_wanted / pins_wanted) / (out_blocker / pins_blocker)
+
+    figure("cg_db", 20 * math.log10(gain))
+    figure("rej_db", 20 * math.log10(rejection))
+    figure("lo_mhz", wanted[0] / 1e6)
+    figure("if_mhz", if_wanted / 1e6)
+    figure("pin_wanted_mv", pins_wanted * 1e3)
+    figure("pin_blocker_mv", pins_blocker * 1e3)
+    figure("simulations", bench.runs)
+
+
+if __name__ == "__main__":
+    main(chain)

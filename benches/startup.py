@@ -1,0 +1,43 @@
+# ----------------------------------------------------------------------------
+# startup.py    settling of every block and the ring after the ramps
+# ----------------------------------------------------------------------------
+
+import os
+import sys
+from pathlib import Path
+
+from harmix.measure import MeasurementError, read_wrdata
+from harmix.settle import first_lasting, settle_time, slowest
+
+BLOCKS = {"bias": "v(sibia)", "core": "v(sicor)", "tia": "v(sitia)", "rect": "v(sirec)", "lo": "v(silo)"}
+RAMPS = {"fast": 1e-6, "slow": 50e-6}
+
+
+def settling(folder, vdd):
+    settles = {}
+    for ramp, ramp_end in RAMPS.items():
+        wave = read_wrdata(folder / f"startup_{ramp}.txt")
+        time = wave["time"]
+        for block, column in BLOCKS.items():
+            settles[f"{block}_{ramp}"] = settle_time(time, wave[column], ramp_end)
+
+        # ring: differential swing most of the period, little common mode
+        differential, common = wave["v(sdm)"], wave["v(scm)"]
+        running = (differential > 0.5 * vdd) & (common < 0.3 * differential)
+        settles[f"ring_{ramp}"] = first_lasting(time, running, ramp_end)
+        print(f"ring_dm_v_{ramp} = {differential[-1]:.4g}")
+        print(f"ring_cm_dm_{ramp} = {common[-1] / differential[-1]:.4g}")
+
+    for name, seconds in settles.items():
+        print(f"settle_{name}_us = {seconds * 1e6:.4g}")
+    name, seconds = slowest(settles)
+    print(f"settle_us = {seconds * 1e6:.4g}")
+    print(f"slowest: {name}", file=sys.stderr)
+
+
+if __name__ == "__main__":
+    try:
+        settling(Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]))
+    except (KeyError, MeasurementError) as error:
+        print(f"startup failed: {error}", file=sys.stderr)
+        sys.exit(1)

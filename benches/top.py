@@ -1,0 +1,109 @@
+# ----------------------------------------------------------------------------
+# top.py    whole circuit with its sequencer under the start-up tone
+# ----------------------------------------------------------------------------
+
+import argparse
+
+import numpy as np
+
+from harmix.bench import ROOT, SimulationError, figure, main, say
+from harmix.decisions import count_right
+from harmix.frontend import (IF_NOMINAL, frame_start, harmix_instance, integrate_window, kit_cells,
+                             lo_pins, rf_source, sequencer, trim_schedule)
+from harmix.measure import crossing_frequency, tone_amplitude, window
+
+TONE_DBM = -22
+
+# trims (path 2, path 3) over four readings; nominal devices null at (16, 16), and the
+# comparisons then go both ways: better, better, worse
+SEQUENCES = {
+    "top": [(24, 16), (20, 16), (16, 16), (16, 20)],
+    "top_lsb": [(18, 16), (17, 16), (16, 16), (16, 17)],
+}
+
+# first integration starts after about 0.45 us of analog settling
+RELEASE = 0.36e-6
+MAX_STEP = 25e-12
+
+
+def link_logic(bench):
+    """d_cosim takes its program from the run folder, under a lower-case name."""
+    built = ROOT / "build" / "logic" / "seq.vvp"
+    if not built.is_file():
+        raise SimulationError(f"{built} is missing: run 'make logic' first")
+    link = bench.folder / "seq.vvp"
+    if link.exists() or link.is_symlink():
+        link.unlink()
+    link.symlink_to(built)
+
+
+def top(bench, sequence):
+    steps = SEQUENCES[sequence]
+    code, vctrl, lo = bench.tune_lo()
+    tone = lo + IF_NOMINAL
+    link_logic(bench)
+
+    schedule = [(0.0, steps[0])] + [(frame_start(RELEASE, index), steps[index]) for index in range(1, len(steps))]
+    stop = frame_start(RELEASE, len(steps)) + 20e-9
+    body = f"""
+vsup  vdd  0 {{vdd}}
+vlog  vddd 0 {{vdd}}
+{rf_source([(tone, TONE_DBM)])}
+{lo_pins(bench.vdd, code, vctrl)}
+{trim_schedule(bench.vdd, schedule)}
+{sequencer(bench.vdd, RELEASE, "seq.vvp")}
+{harmix_instance()}
+{kit_cells()}
+.options klu
+.control
+save v(ifp) v(ifn) v(rfp) v(rfn) v(xdut.l1p) v(xdut.l1n) v(better_a) v(valid_a) i(vsup)
+tran 10p {stop:.6g} 0 {MAX_STEP:.3g}
+set wr_singlescale
+set wr_vecnames
+wrdata {sequence}.txt v(ifp) v(ifn) v(rfp) v(rfn) v(xdut.l1p) v(xdut.l1n) v(better_a) v(valid_a) i(vsup)
+.endc"""
+    bench.run(sequence, f"{sequence}: trim readings under the start-up tone", body)
+    wave = bench.waves(sequence)
+    time = wave["time"]
+
+    lo_run = crossing_frequency(time, wave["v(xdut.l1p)"], wave["v(xdut.l1n)"], hysteresis=0.2 * bench.vdd,
+                                start=integrate_window(RELEASE, 0)[0])
+    intermediate = tone - lo_run
+    output = wave["v(ifp)"] - wave["v(ifn)"]
+    amplitudes = []
+    for index in range(len(steps)):
+        start, end = integrate_window(RELEASE, index)
+        amplitudes.append(tone_amplitude(time, output, intermediate, start=start, stop=end))
+
+    # the decision on reading k is registered at the start of the next frame
+    decisions = []
+    for index in range(1, len(steps)):
+        moment = frame_start(RELEASE, index + 1) + 10e-9
+        valid = np.interp(moment, time, wave["v(valid_a)"]) > bench.vdd / 2
+        if not valid:
+            raise SimulationError(f"no valid decision at {moment * 1e9:.1f} ns")
+        decisions.append(np.interp(moment, time, wave["v(better_a)"]) > bench.vdd / 2)
+
+    start = integrate_window(RELEASE, 0)[0]
+    span, current = window(time, -wave["i(vsup)"], start, stop)
+    power = bench.vdd * np.trapezoid(current, span) / (span[-1] - span[0])
+    pins = tone_amplitude(time, wave["v(rfp)"] - wave["v(rfn)"], tone, start=start)
+
+    for index, (amplitude, codes) in enumerate(zip(amplitudes, steps), start=1):
+        say(f"reading {index} at trims {codes}: IF {amplitude * 1e3:.3f} mV")
+    say(f"decisions (better): {[int(decision) for decision in decisions]}")
+    figure("right_decisions", count_right(amplitudes, decisions))
+    figure("power_mw", power * 1e3)
+    figure("pin_mv", pins * 1e3)
+    figure("lo_mhz", lo_run / 1e6)
+    for index, amplitude in enumerate(amplitudes, start=1):
+        figure(f"if{index}_mv", amplitude * 1e3)
+    for index, decision in enumerate(decisions, start=1):
+        figure(f"better{index}", int(decision))
+
+
+if __name__ == "__main__":
+    parser = argparse.ArgumentParser()
+    parser.add_argument("sequence", choices=sorted(SEQUENCES))
+    arguments = parser.parse_args()
+    main(lambda bench: top(bench, arguments.sequence))

@@ -1,0 +1,130 @@
+# ----------------------------------------------------------------------------
+# bench.py    command benches: decks, ngspice runs and LO tuning
+# ----------------------------------------------------------------------------
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from .measure import MeasurementError, crossing_frequency, read_wrdata
+from .tune import tune
+
+ROOT = Path(__file__).resolve().parents[1]
+
+# available power of the 50 ohm source to its EMF amplitude
+SOURCE_OHMS = 50.0
+
+# lines of an ngspice log that void a run
+FAILURE = re.compile(r"^\s*(error|fatal)\b|\berror:|timestep too small|singular matrix|"
+                     r"transient op failed|no such (vector|file)|could not find", re.IGNORECASE)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def emf_amplitude(dbm):
+    """EMF amplitude of a 50 ohm source whose available power is `dbm`."""
+    watts = 1e-3 * 10 ** (dbm / 10)
+    return 2 * math.sqrt(2 * SOURCE_OHMS * watts)
+
+
+def say(text):
+    """Progress for the log; signoff reads figures from lines with '='."""
+    print(text.replace("=", ":"), file=sys.stderr, flush=True)
+
+
+def figure(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+class Bench:
+    """One corner's run folder and the kit header that signoff provides."""
+
+    def __init__(self):
+        missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
+                   if not os.environ.get(name)]
+        if missing:
+            raise SimulationError(f"run under signoff: {', '.join(missing)} not set")
+        self.folder = Path(os.environ["SIGNOFF_DIR"])
+        self.header = Path(os.environ["SIGNOFF_HEADER"])
+        self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        self.vdd = float(os.environ["SIGNOFF_VDD"])
+        self.corner = os.environ.get("SIGNOFF_CORNER", "")
+        self.runs = 0
+
+    def includes(self, top=True):
+        lines = [f'.include "{self.header}"', f'.include "{self.netlist}"',
+                 f'.include "{ROOT / "benches" / "fixture.spice"}"']
+        if top:
+            lines.append(f'.include "{ROOT / "circuits" / "harmix.spice"}"')
+        return "\n".join(lines)
+
+    def run(self, name, title, body, top=True):
+        """Write NAME.sp, run it in the run folder and return its log; a failed run raises."""
+        deck = self.folder / f"{name}.sp"
+        log = self.folder / f"{name}.log"
+        deck.write_text(f"* {title}\n{self.includes(top)}\n{body}\n.end\n")
+        self.runs += 1
+        result = subprocess.run(["ngspice", "-b", deck.name, "-o", log.name], cwd=self.folder,
+                                stdout=subprocess.DEVNULL, stderr=subprocess.PIPE, text=True)
+        text = log.read_text(errors="replace") if log.is_file() else ""
+        bad = [line.strip() for line in text.splitlines() if FAILURE.search(line)]
+        if result.returncode != 0 or bad:
+            detail = "; ".join(bad[:3]) or result.stderr.strip()[-300:] or f"exit {result.returncode}"
+            raise SimulationError(f"{name}: ngspice failed: {detail}")
+        return log
+
+    def waves(self, name):
+        return read_wrdata(self.folder / f"{name}.txt")
+
+    # LO alone, with the core's gate load, for tuning
+
+    def lo_frequency(self, code, vctrl, periods=24):
+        name = f"lo_c{code}_v{vctrl:.4f}".replace(".", "p")
+        stop = 6e-9 + periods / 700e6
+        bits = " ".join(f"{self.vdd if code >> bit & 1 else 0}" for bit in range(4))
+        body = f"""
+vsup  vdd 0 {{vdd}}
+ven   en_s 0 pwl(0 0 1n 0 1.1n {{vdd}})
+ren   en_s en 100
+vctl  vctrl_s 0 {vctrl}
+rctl  vctrl_s vctrl 1k
+{code_sources(bits)}
+xlo   vdd 0 en vctrl c0 c1 c2 c3 l1p l1n l2p l2n l3p l3n lo_vco
+xload l1p l1n l2p l2n l3p l3n lo_load
+.control
+save v(l1p) v(l1n)
+tran 5p {stop:.4g} 0 5p
+set wr_singlescale
+set wr_vecnames
+wrdata {name}.txt v(l1p) v(l1n)
+.endc"""
+        self.run(name, f"LO alone at code {code}, vctrl {vctrl:.4f} V", body, top=False)
+        wave = self.waves(name)
+        frequency = crossing_frequency(wave["time"], wave["v(l1p)"], wave["v(l1n)"],
+                                       min_crossings=8, hysteresis=0.2 * self.vdd, start=6e-9)
+        say(f"LO code {code} vctrl {vctrl:.4f} V: {frequency / 1e6:.3f} MHz")
+        return frequency
+
+    def tune_lo(self, target=799e6, steps=10):
+        code, vctrl, frequency = tune(self.lo_frequency, target, range(16), 0.0, self.vdd, start=8, steps=steps)
+        say(f"LO tuned: code {code}, vctrl {vctrl:.4f} V, {frequency / 1e6:.4f} MHz")
+        return code, vctrl, frequency
+
+
+def code_sources(bits):
+    levels = bits.split()
+    return "\n".join(f"vc{bit} c{bit}_s 0 {level}\nrc{bit} c{bit}_s c{bit} 100" for bit, level in enumerate(levels))
+
+
+def main(function):
+    """Run a bench's body; any failure prints its reason and exits non-zero."""
+    try:
+        function(Bench())
+    except (SimulationError, MeasurementError) as error:
+        print(f"bench failed: {error}".replace("=", ":"), file=sys.stderr)
+        sys.exit(1)

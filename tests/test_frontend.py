@@ -1,0 +1,68 @@
+# ----------------------------------------------------------------------------
+# test_frontend.py    source levels, pin codes and sequencer timing
+# ----------------------------------------------------------------------------
+
+import pytest
+
+from harmix.bench import FAILURE, emf_amplitude
+from harmix.frontend import (CLOCK_PERIOD, bits, first_edge, frame_start, integrate_window,
+                             rf_source, trim_schedule)
+
+
+def test_emf_of_minus_50_dbm_is_2_mv():
+    # 10 nW available from 50 ohm: 0.707 mV rms across a matched load, 1 mV peak
+    assert emf_amplitude(-50) == pytest.approx(2e-3, rel=1e-6)
+    assert emf_amplitude(-22) / emf_amplitude(-50) == pytest.approx(10 ** (28 / 20), rel=1e-9)
+
+
+def test_code_bits_lsb_first():
+    assert bits(16) == [0, 0, 0, 0, 1]
+    assert bits(1) == [1, 0, 0, 0, 0]
+    assert bits(12, 4) == [0, 0, 1, 1]
+    with pytest.raises(ValueError):
+        bits(32)
+
+
+def test_frames_follow_the_first_edge_after_release():
+    release = 0.36e-6
+    assert first_edge(release) == pytest.approx(0.375e-6)
+    # cycle 0 of the first frame is the one that ends at the first edge
+    assert frame_start(release, 0) == pytest.approx(0.35e-6)
+    assert frame_start(release, 2) == pytest.approx(0.35e-6 + 0.8e-6)
+    start, stop = integrate_window(release, 1)
+    assert start == pytest.approx(0.35e-6 + 0.4e-6 + 4 * CLOCK_PERIOD)
+    assert stop - start == pytest.approx(200e-9)
+
+
+def test_release_on_an_edge_waits_for_the_next():
+    assert first_edge(0.35e-6) == pytest.approx(0.375e-6)
+
+
+def test_tones_in_series_behind_50_ohm():
+    text = rf_source([(2.402e9, -50), (804e6, -40)])
+    assert "vrf0 port0 0 sin(0 0.002 2.402e+09)" in text
+    assert "vrf1 port1 port0" in text
+    assert "rport port1 port 50" in text
+
+
+def test_trim_schedule_steps_each_bit():
+    text = trim_schedule(1.8, [(0.0, (24, 16)), (1e-6, (20, 16))])
+    # 24 = 11000 and 20 = 10100: bit 3 falls and bit 2 rises at 1 us
+    assert "vt2_3 t2_3_s 0 pwl(0 1.8 1e-06 1.8 1.0001e-06 0)" in text
+    assert "vt2_2 t2_2_s 0 pwl(0 0 1e-06 0 1.0001e-06 1.8)" in text
+    assert "vt3_4 t3_4_s 0 pwl(0 1.8 1e-06 1.8 1.0001e-06 1.8)" in text
+
+
+@pytest.mark.parametrize("line", [
+    "Error: measure  t1  when(WHEN) : out of interval",
+    "doAnalyses: TRAN:  Timestep too small; time = 1e-07",
+    "Error on line 12 : xdut ...",
+    "Transient op failed",
+])
+def test_log_failures_are_seen(line):
+    assert FAILURE.search(line)
+
+
+def test_ordinary_log_lines_pass():
+    for line in ["Doing analysis at TEMP = 27.000000", "No. of Data Rows : 10500", "Using SPARSE 1.3"]:
+        assert not FAILURE.search(line)
