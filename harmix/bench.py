@@ -17,6 +17,13 @@ ROOT = Path(__file__).resolve().parents[1]
 # available power of the 50 ohm source to its EMF amplitude
 SOURCE_OHMS = 50.0
 
+# LO tuning runs: settling after en, then the measured span
+LO_SETTLE = 60e-9
+LO_MEASURE = 40e-9
+
+# coarse code near channel 37 for each process, where the search starts
+START_CODE = {"ss": 4, "tt": 1, "ff": 0}
+
 # lines of an ngspice log that void a run
 FAILURE = re.compile(r"^\s*(error|fatal)\b|\berror:|timestep too small|singular matrix|"
                      r"transient op failed|no such (vector|file)|could not find", re.IGNORECASE)
@@ -83,9 +90,10 @@ class Bench:
 
     # LO alone, with the core's gate load, for tuning
 
-    def lo_frequency(self, code, vctrl, periods=24):
+    def lo_frequency(self, code, vctrl):
+        """Frequency read after the ring and its starved rails have settled from en."""
         name = f"lo_c{code}_v{vctrl:.4f}".replace(".", "p")
-        stop = 6e-9 + periods / 700e6
+        stop = LO_SETTLE + LO_MEASURE
         bits = " ".join(f"{self.vdd if code >> bit & 1 else 0}" for bit in range(4))
         body = f"""
 vsup  vdd 0 {{vdd}}
@@ -98,7 +106,7 @@ xlo   vdd 0 en vctrl c0 c1 c2 c3 l1p l1n l2p l2n l3p l3n lo_vco
 xload l1p l1n l2p l2n l3p l3n lo_load
 .control
 save v(l1p) v(l1n)
-tran 5p {stop:.4g} 0 5p
+tran 10p {stop:.4g} 0 10p
 set wr_singlescale
 set wr_vecnames
 wrdata {name}.txt v(l1p) v(l1n)
@@ -106,12 +114,13 @@ wrdata {name}.txt v(l1p) v(l1n)
         self.run(name, f"LO alone at code {code}, vctrl {vctrl:.4f} V", body, top=False)
         wave = self.waves(name)
         frequency = crossing_frequency(wave["time"], wave["v(l1p)"], wave["v(l1n)"],
-                                       min_crossings=8, hysteresis=0.2 * self.vdd, start=6e-9)
+                                       min_crossings=8, hysteresis=0.2 * self.vdd, start=LO_SETTLE)
         say(f"LO code {code} vctrl {vctrl:.4f} V: {frequency / 1e6:.3f} MHz")
         return frequency
 
     def tune_lo(self, target=799e6, steps=10):
-        code, vctrl, frequency = tune(self.lo_frequency, target, range(16), 0.0, self.vdd, start=8, steps=steps)
+        start = START_CODE.get(os.environ.get("SIGNOFF_PROCESS", ""), 2)
+        code, vctrl, frequency = tune(self.lo_frequency, target, range(16), 0.0, self.vdd, start=start, steps=steps)
         say(f"LO tuned: code {code}, vctrl {vctrl:.4f} V, {frequency / 1e6:.4f} MHz")
         return code, vctrl, frequency
 

@@ -55,10 +55,13 @@ def window(time, values, start, stop):
 
 # tone amplitude
 
+# harmonics of the tone fitted beside it
+HARMONICS = 5
+
 def tone_phasor(time, values, frequency, start=None, stop=None):
-    """Complex amplitude of the tone at `frequency`, taken over the most whole periods
-    that fit in [start, stop] and ending at stop, so that DC and the tone's own
-    harmonics fall out exactly."""
+    """Complex amplitude of the tone at `frequency`, fitted together with an offset, a
+    slope and the tone's harmonics over the most whole periods that fit in
+    [start, stop], ending at stop: DC, harmonics and a settling drift fall out."""
     time = np.asarray(time, dtype=float)
     values = np.asarray(values, dtype=float)
     if frequency <= 0:
@@ -66,7 +69,10 @@ def tone_phasor(time, values, frequency, start=None, stop=None):
     start = time[0] if start is None else start
     stop = time[-1] if stop is None else stop
     period = 1.0 / frequency
-    periods = int(np.floor((stop - start) / period * (1 + 1e-9)))
+    # a window up to 2 % short of a whole period reaches back a little before start
+    periods = int(np.floor((stop - start) / period + 0.02))
+    if stop - periods * period < time[0] - 1e-15:
+        periods -= 1
     if periods < 1:
         raise MeasurementError(
             f"window of {(stop - start) * 1e9:.4g} ns holds no whole period of {frequency / 1e6:.6g} MHz")
@@ -74,13 +80,19 @@ def tone_phasor(time, values, frequency, start=None, stop=None):
     if begin < time[0] - 1e-15 or stop > time[-1] + 1e-15:
         raise MeasurementError("measuring window lies outside the waveform")
 
-    # uniform resampling keeps the sum exact whatever steps the simulator took
+    # uniform resampling keeps the fit exact whatever steps the simulator took
     steps_per_period = max(64, int(np.ceil(8 * period / np.min(np.diff(time)))) if len(time) > 1 else 64)
     steps_per_period = min(steps_per_period, 1 << 16)
     count = periods * steps_per_period
     grid = begin + (np.arange(count) + 0.5) * (periods * period / count)
     sampled = np.interp(grid, time, values)
-    return 2.0 * np.mean(sampled * np.exp(-2j * np.pi * frequency * grid))
+    centred = (grid - grid.mean()) / (periods * period)
+    angle = 2 * np.pi * frequency * grid
+    columns = [np.ones(count), centred]
+    for harmonic in range(1, HARMONICS + 1):
+        columns += [np.cos(harmonic * angle), np.sin(harmonic * angle)]
+    coefficients = np.linalg.lstsq(np.column_stack(columns), sampled, rcond=None)[0]
+    return coefficients[2] - 1j * coefficients[3]
 
 
 def tone_amplitude(time, values, frequency, start=None, stop=None):

@@ -45,6 +45,13 @@ def test_amplitude_rejects_dc_and_harmonics():
     assert tone_amplitude(time, values, 5e6) == pytest.approx(0.010, rel=5e-3)
 
 
+def test_settling_drift_does_not_leak_into_the_tone():
+    # 10 mV of drift across one IF period would read as 3 mV without the slope term
+    time = uneven_time(0.4e-6, 0.2e-9)
+    values = 0.9 + 0.05e6 * time + 0.020 * np.sin(2 * np.pi * 5e6 * time)
+    assert tone_amplitude(time, values, 5e6, start=0.2e-6) == pytest.approx(0.020, rel=2e-3)
+
+
 def test_phasor_keeps_the_sign():
     time = uneven_time(0.4e-6, 0.2e-9)
     positive = tone_phasor(time, np.cos(2 * np.pi * 5e6 * time), 5e6)
@@ -57,6 +64,13 @@ def test_window_uses_the_end_of_the_run():
     time = uneven_time(1.0e-6, 0.2e-9)
     values = np.where(time < 0.6e-6, 0.1, 0.02) * np.sin(2 * np.pi * 5e6 * time)
     assert tone_amplitude(time, values, 5e6, start=0.6e-6) == pytest.approx(0.02, rel=5e-3)
+
+
+def test_integration_window_a_little_short_of_a_period():
+    # a 200 ns window on an IF of 4.95 MHz reaches back 2 ns for a whole period
+    time = uneven_time(1.0e-6, 0.2e-9)
+    values = np.where(time < 0.55e-6, 0.05, 0.01) * np.sin(2 * np.pi * 4.95e6 * time)
+    assert tone_amplitude(time, values, 4.95e6, start=0.6e-6, stop=0.8e-6) == pytest.approx(0.01, rel=0.02)
 
 
 def test_window_shorter_than_a_period_fails():

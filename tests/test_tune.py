@@ -35,6 +35,27 @@ def test_count_of_simulations_is_bounded():
     assert len(calls) <= 2 * 2 + 10
 
 
+def curved(calls):
+    # a starved ring: frequency bends over with the control voltage
+    def measure(code, voltage):
+        calls.append((code, voltage))
+        return (740 + 8 * code + 60 * (1 - (1 - voltage / 1.8) ** 2)) * 1e6
+    return measure
+
+
+def test_curved_control_converges_in_few_steps():
+    calls = []
+    code, voltage, frequency = tune(curved(calls), 799e6, steps=12, tolerance=20e3)
+    assert frequency == pytest.approx(799e6, abs=20e3)
+    assert len(calls) <= 2 + 6
+
+
+def test_stops_at_the_step_count():
+    calls = []
+    tune(curved(calls), 799e6, start=7, steps=2, tolerance=1.0)
+    assert len(calls) == 2 + 2
+
+
 def test_gap_between_codes_fails():
     with pytest.raises(MeasurementError, match="gap"):
         tune(oscillator(700, 10, 4), 799e6)
