@@ -5,13 +5,14 @@
 import math
 
 from harmix.bench import emf_amplitude, figure, main
-from harmix.frontend import IF_NOMINAL, tone_run
+from harmix.frontend import IF_NOMINAL, lo_in_circuit, tone_run
 
 WANTED_DBM = -50
 
 
 def chain(bench):
-    code, vctrl, lo = bench.tune_lo()
+    code, vctrl, _ = bench.tune_lo()
+    lo = lo_in_circuit(bench, code, vctrl)
 
     # wanted at the third harmonic, blocker at the fundamental, both 5 MHz above
     wanted = tone_run(bench, "wanted", code, vctrl, 3 * lo + IF_NOMINAL, WANTED_DBM, 3)

@@ -6,6 +6,8 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from harmix.measure import MeasurementError, read_wrdata
 from harmix.settle import first_lasting, settle_time, slowest
 
@@ -21,8 +23,8 @@ def settling(folder, vdd):
         for block, column in BLOCKS.items():
             settles[f"{block}_{ramp}"] = settle_time(time, wave[column], ramp_end)
 
-        # ring: differential swing most of the period, little common mode
-        differential, common = wave["v(sdm)"], wave["v(scm)"]
+        # ring: rms differential swing near the rails, little common mode
+        differential, common = np.sqrt(np.abs(wave["v(sdm)"])), np.sqrt(np.abs(wave["v(scm)"]))
         running = (differential > 0.5 * vdd) & (common < 0.3 * differential)
         settles[f"ring_{ramp}"] = first_lasting(time, running, ramp_end)
         print(f"ring_dm_v_{ramp} = {differential[-1]:.4g}")

@@ -49,15 +49,16 @@ xrect vdd_rect 0 ifp ifn ib_rect 0 dump 0 0 ha hb rect
 xcomp vdd_comp 0 ha hb ib_comp 0 0 q comp
 xbias vdd_bias 0 ib_gm ib_tia ib_rect ib_comp bias
 
-* measuring only: smoothed block currents, and the ring's differential and
-* common-mode envelopes at the LO
-bilo  ilo  0 v = -i(vmlo) * 1k
-bicor icor 0 v = -i(vmcor) * 1k
-bitia itia 0 v = -i(vmtia) * 1k
-birec irec 0 v = -i(vmrec) * 1k
-bibia ibia 0 v = -i(vmbia) * 1k
-bdm   dm   0 v = abs(v(l1p) - v(l1n))
-bcm   cm   0 v = abs(v(l1p) + v(l1n) - v(vsup))
+* measuring only: smoothed block currents, and the mean squares of the ring's
+* differential and common-mode voltages (squares, not abs(), which would put a
+* corner in the equations at every LO edge)
+bilo  ilo  0 v = i(vmlo) * 1k
+bicor icor 0 v = i(vmcor) * 1k
+bitia itia 0 v = i(vmtia) * 1k
+birec irec 0 v = i(vmrec) * 1k
+bibia ibia 0 v = i(vmbia) * 1k
+bdm   dm   0 v = (v(l1p) - v(l1n)) * (v(l1p) - v(l1n))
+bcm   cm   0 v = (v(l1p) + v(l1n) - v(vsup)) * (v(l1p) + v(l1n) - v(vsup))
 .subckt smooth in out
 r1 in  mid 1k
 c1 mid 0   20p
@@ -78,17 +79,19 @@ save v(silo) v(sicor) v(sitia) v(sirec) v(sibia) v(sdm) v(scm) v(vsup)
 set wr_singlescale
 set wr_vecnames
 
-* fast ramp, en following the supply
-tran 1n 7u 0 1n uic
+* fast ramp, en following the supply; the TIA is the slowest block, at about
+* 1.8 us after the ramp, and the last 0.5 us give the final values
+tran 1n 3.5u 0 1n uic
 linearize
 wrdata startup_fast.txt v(vsup) v(silo) v(sicor) v(sitia) v(sirec) v(sibia) v(sdm) v(scm)
 
-* slow ramp, en raised when the supply is up
+* slow ramp, en raised when the supply is up; the blocks have settled on the
+* ramp, so 0.8 us after en shows the ring and the final values
 alterparam tramp = 50u
 alterparam ten0 = 50u
 alterparam ten1 = 50.1u
 reset
-tran 2n 56u 0 1n uic
+tran 2n 50.8u 0 1n uic
 linearize
 wrdata startup_slow.txt v(vsup) v(silo) v(sicor) v(sitia) v(sirec) v(sibia) v(sdm) v(scm)
 .endc

@@ -6,25 +6,29 @@ tia_stb
 * supplies and bias
 vdda   vdda 0 {vdd}
 vddb   vddb 0 {vdd}
-vvcm   vcm  0 0.6
+vrect  vrect 0 0.7
 
 * loop broken at the amplifier outputs
 * Each copy carries a series voltage probe and a shunt current probe on both
 * sides (Middlebrook's double injection), driven in the differential or the
-* common mode. Every copy has its own vcm resistor: through a shared one the
-* copies' common-mode loops would couple. Source: the core's outputs, 1 pF a
-* side. Load: the rectifier's coupling capacitor and bias resistor, its gates
-* and 20 fF of wire.
-.subckt stb_loop vdd vcm ib opa ona opf onf vrect vp=0 vn=0 ip=0 in=0
-rvcm   vcm  vcmg 10k
-xamp   vdd 0 inp inn vcmg ib opa ona cms tia_amplifier
+* common mode. The source is the core itself, LO held at one instant and trims
+* at mid: its outputs are about 1.2 to 2 kohm a side with 1.5 pF, which sets the
+* noise gain, and its vcm feeds the amplifier. Load: the rectifier's coupling
+* capacitor and bias resistor, its gates and 20 fF of wire.
+.subckt stb_loop vdd ibg ibt opa ona opf onf vrect vp=0 vn=0 ip=0 in=0
+xcore  vdd 0 rfp rfn vdd 0 0 vdd vdd 0 0 0 0 0 vdd 0 0 0 0 vdd ibg inp inn vcm core
+rsp    rfp  0 200
+rsn    rfn  0 200
+cpp    rfp  0 0.3p
+cpn    rfn  0 0.3p
+xamp   vdd 0 inp inn vcm ibt opa ona cms tia_amplifier
 vprp   opf  opa dc 0 ac {vp}
 vprn   onf  ona dc 0 ac {vn}
 iprp   0    opa dc 0 ac {ip}
 iprn   0    ona dc 0 ac {in}
 xfb    0 inp inn opf onf cms outp outn tia_feedback
-cinp   inp  0 1p
-cinn   inn  0 1p
+cwip   inp  0 20f
+cwin   inn  0 20f
 ccp    outp rp 0.6p
 ccn    outn rn 0.6p
 crp    rp   0 30f
@@ -35,23 +39,31 @@ cwp    outp 0 20f
 cwn    outn 0 20f
 .ends stb_loop
 
+iig1   0 ig1 5u
+iig2   0 ig2 5u
+iig3   0 ig3 5u
+iig4   0 ig4 5u
 iib1   vdda ib1 5u
 iib2   vdda ib2 5u
 iib3   vdda ib3 5u
 iib4   vdda ib4 5u
-xdmv   vdda vcm ib1 dva dvb dvf dvg vrect stb_loop vp=1 vn=-1
-xdmi   vdda vcm ib2 dia dib dif dig vrect stb_loop ip=1 in=-1
-xcmv   vdda vcm ib3 cva cvb cvf cvg vrect stb_loop vp=1 vn=1
-xcmi   vdda vcm ib4 cia cib cif cig vrect stb_loop ip=1 in=1
+xdmv   vdda ig1 ib1 dva dvb dvf dvg vrect stb_loop vp=1 vn=-1
+xdmi   vdda ig2 ib2 dia dib dif dig vrect stb_loop ip=1 in=-1
+xcmv   vdda ig3 ib3 cva cvb cvf cvg vrect stb_loop vp=1 vn=1
+xcmi   vdda ig4 ib4 cia cib cif cig vrect stb_loop ip=1 in=1
 
-* closed loop, for the transimpedance and the operating point
+* closed loop on the core, for the transimpedance and the operating point
+vddc   vddc 0 {vdd}
+iigb   0 igb 5u
 iibb   vddb ibb 5u
-rvcmb  vcm  vcmb 10k
+xcoreb vddc 0 rfpb rfnb vddc 0 0 vddc vddc 0 0 0 0 0 vddc 0 0 0 0 vddc igb inpb innb vcmb core
+rspb   rfpb 0 200
+rsnb   rfnb 0 200
 xtia   vddb 0 inpb innb vcmb ibb outpb outnb tia
 iinp   0 inpb dc 0 ac 0.5
 iinn   0 innb dc 0 ac -0.5
-cinpb  inpb 0 1p
-cinnb  innb 0 1p
+cwipb  inpb 0 20f
+cwinb  innb 0 20f
 ccpb   outpb rpb 0.6p
 ccnb   outnb rnb 0.6p
 crpb   rpb  0 30f
@@ -60,10 +72,9 @@ rrpb   rpb  vrect 130k
 rrnb   rnb  vrect 130k
 cwpb   outpb 0 20f
 cwnb   outnb 0 20f
-vrect  vrect 0 0.7
 
 .control
-* results are the worst over both ends of the vcm range
+* vcm is the core's own at each corner
 set pm_min = 1000
 set cm_pm_min = 1000
 set ugf_min = 1e6
@@ -76,9 +87,7 @@ set load_min = 10
 set sink_min = 10
 set cmfb_min = 10
 
-foreach vc 0.6 0.9
-  alter vvcm dc = $vc
-
+repeat 1
   * operating point
   op
   let p_mw = -i(vddb)*v(vddb)*1e3
@@ -106,7 +115,7 @@ foreach vc 0.6 0.9
     set p_max = "$&p_mw"
   end
 
-  * transimpedance at 5 MHz
+  * transimpedance at 5 MHz against 10 kHz, with the core's output resistance
   ac lin 1 5meg 5meg
   let zt5 = mag(v(outpb) - v(outnb))
   set zt5v = "$&zt5"

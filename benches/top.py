@@ -6,10 +6,10 @@ import argparse
 
 import numpy as np
 
-from harmix.bench import ROOT, SimulationError, figure, main, say
+from harmix.bench import MAX_STEP, ROOT, SimulationError, figure, main, say
 from harmix.decisions import count_right
 from harmix.frontend import (IF_NOMINAL, frame_start, harmix_instance, integrate_window, kit_cells,
-                             lo_pins, rf_source, sequencer, trim_schedule)
+                             lo_in_circuit, lo_pins, rf_source, sequencer, trim_schedule)
 from harmix.measure import crossing_frequency, tone_amplitude, window
 
 TONE_DBM = -22
@@ -23,7 +23,6 @@ SEQUENCES = {
 
 # first integration starts after about 0.45 us of analog settling
 RELEASE = 0.36e-6
-MAX_STEP = 25e-12
 
 
 def link_logic(bench):
@@ -39,8 +38,8 @@ def link_logic(bench):
 
 def top(bench, sequence):
     steps = SEQUENCES[sequence]
-    code, vctrl, lo = bench.tune_lo()
-    tone = lo + IF_NOMINAL
+    code, vctrl, _ = bench.tune_lo()
+    tone = lo_in_circuit(bench, code, vctrl) + IF_NOMINAL
     link_logic(bench)
 
     schedule = [(0.0, steps[0])] + [(frame_start(RELEASE, index), steps[index]) for index in range(1, len(steps))]
@@ -56,6 +55,9 @@ vlog  vddd 0 {{vdd}}
 {kit_cells()}
 .options klu
 .control
+* ngspice cuts trtol from 7 to 1 wherever an XSPICE device is present; the
+* bridges here are digital, and with trtol 1 the run did not end in 50 minutes
+set xtrtol=7
 save v(ifp) v(ifn) v(rfp) v(rfn) v(xdut.l1p) v(xdut.l1n) v(better_a) v(valid_a) i(vsup)
 tran 10p {stop:.6g} 0 {MAX_STEP:.3g}
 set wr_singlescale

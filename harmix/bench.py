@@ -21,6 +21,10 @@ SOURCE_OHMS = 50.0
 LO_SETTLE = 60e-9
 LO_MEASURE = 40e-9
 
+# every run that tunes or uses the LO takes the same largest step: a ring's
+# simulated frequency moves by about 0.06 % between 10 and 20 ps
+MAX_STEP = 20e-12
+
 # coarse code near channel 37 for each process, where the search starts
 START_CODE = {"ss": 4, "tt": 1, "ff": 0}
 
@@ -106,7 +110,7 @@ xlo   vdd 0 en vctrl c0 c1 c2 c3 l1p l1n l2p l2n l3p l3n lo_vco
 xload l1p l1n l2p l2n l3p l3n lo_load
 .control
 save v(l1p) v(l1n)
-tran 10p {stop:.4g} 0 10p
+tran 10p {stop:.4g} 0 {MAX_STEP:.3g}
 set wr_singlescale
 set wr_vecnames
 wrdata {name}.txt v(l1p) v(l1n)

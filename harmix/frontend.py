@@ -6,7 +6,7 @@ import math
 import os
 from pathlib import Path
 
-from .bench import SimulationError, emf_amplitude, figure, say
+from .bench import MAX_STEP, SimulationError, emf_amplitude, say
 from .measure import crossing_frequency, tone_amplitude
 
 CLOCK_PERIOD = 25e-9
@@ -130,11 +130,42 @@ def kit_cells():
     return f'.include "{path}"'
 
 
+# LO in the whole circuit
+
+LO_CHECK = 100e-9
+
+
+def lo_in_circuit(bench, code, vctrl):
+    """The LO frequency with the real core load and supply, from a short whole-circuit
+    run without a tone; the tones are placed from it."""
+    body = f"""
+vsup vdd 0 {{vdd}}
+{lo_pins(bench.vdd, code, vctrl)}
+{static_trims(bench.vdd, (16, 16))}
+{held_controls(bench.vdd)}
+rsrcp rfp 0 200
+rsrcn rfn 0 200
+{harmix_instance()}
+.options klu
+.control
+save v(xdut.l1p) v(xdut.l1n)
+tran 10p {LO_CHECK:.6g} 0 {MAX_STEP:.3g}
+set wr_singlescale
+set wr_vecnames
+wrdata lo_check.txt v(xdut.l1p) v(xdut.l1n)
+.endc"""
+    bench.run("lo_check", "LO in the whole circuit", body)
+    wave = bench.waves("lo_check")
+    frequency = crossing_frequency(wave["time"], wave["v(xdut.l1p)"], wave["v(xdut.l1n)"],
+                                   hysteresis=0.2 * bench.vdd, start=LO_CHECK - 40e-9)
+    say(f"LO in the whole circuit: {frequency / 1e6:.4f} MHz")
+    return frequency
+
+
 # one tone through the whole chain
 
 SETTLE = 0.6e-6
 IF_NOMINAL = 5e6
-MAX_STEP = 20e-12
 
 
 def tone_run(bench, name, code, vctrl, tone, dbm, harmonic, trims=(16, 16)):

@@ -41,8 +41,11 @@ def read_wrdata(path):
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise MeasurementError(f"{path}: a value is not finite")
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise MeasurementError(f"{path}: the scale '{names[0]}' does not rise monotonically")
+    steps = np.diff(data[:, 0])
+    if np.any(steps < 0):
+        raise MeasurementError(f"{path}: the scale '{names[0]}' falls")
+    # ngspice repeats a time point at breakpoints and at the stop time: keep the last
+    data = data[np.append(steps > 0, True)]
     return {name: data[:, column] for column, name in enumerate(names)}
 
 
@@ -55,8 +58,9 @@ def window(time, values, start, stop):
 
 # tone amplitude
 
-# harmonics of the tone fitted beside it
+# harmonics of the tone fitted beside it, and the most resampled points a fit takes
 HARMONICS = 5
+MAX_POINTS = 1 << 21
 
 def tone_phasor(time, values, frequency, start=None, stop=None):
     """Complex amplitude of the tone at `frequency`, fitted together with an offset, a
@@ -80,9 +84,11 @@ def tone_phasor(time, values, frequency, start=None, stop=None):
     if begin < time[0] - 1e-15 or stop > time[-1] + 1e-15:
         raise MeasurementError("measuring window lies outside the waveform")
 
-    # uniform resampling keeps the fit exact whatever steps the simulator took
-    steps_per_period = max(64, int(np.ceil(8 * period / np.min(np.diff(time)))) if len(time) > 1 else 64)
-    steps_per_period = min(steps_per_period, 1 << 16)
+    # uniform resampling keeps the fit exact whatever steps the simulator took;
+    # a few points a typical step, within a bound on the whole count
+    typical = np.median(np.diff(time)) if len(time) > 1 else period / 64
+    steps_per_period = int(np.clip(np.ceil(4 * period / typical), 64, 4096))
+    steps_per_period = max(32, min(steps_per_period, MAX_POINTS // periods))
     count = periods * steps_per_period
     grid = begin + (np.arange(count) + 0.5) * (periods * period / count)
     sampled = np.interp(grid, time, values)

@@ -36,9 +36,10 @@ module seq (
   logic [3:0] next_cycle;
   assign next_cycle = cycle + 4'd1;
 
-  // q is high when ha > hb, so a new reading on B is better when q is high
+  // q is high when ha > hb, and a held reading falls as the IF amplitude rises:
+  // a new reading is better (a smaller residual) when it is the higher one
   logic new_better;
-  assign new_better = new_b ? q : ~q;
+  assign new_better = new_b ? ~q : q;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin

@@ -123,7 +123,14 @@ def test_read_wrdata_by_name():
     assert columns["v(b)"][3] == 0.5
 
 
+def test_repeated_time_points_keep_the_last():
+    columns = read_wrdata(CASES / "wrdata_repeated_time.txt")
+    assert list(columns["time"]) == [0.0, 1e-9, 2e-9]
+    assert columns["v(a)"][1] == pytest.approx(0.500000001)
+
+
 @pytest.mark.parametrize("name, message", [
+    ("wrdata_falling_time.txt", "falls"),
     ("wrdata_missing.txt", "no such waveform file"),
     ("wrdata_garbled.txt", "not a number"),
     ("wrdata_short_row.txt", "2 fields"),
