@@ -11,24 +11,27 @@ import numpy as np
 from harmix.measure import MeasurementError, read_wrdata
 from harmix.settle import first_lasting, settle_time, slowest
 
-BLOCKS = {"bias": "v(sibia)", "core": "v(sicor)", "tia": "v(sitia)", "rect": "v(sirec)", "lo": "v(silo)"}
+BLOCKS = {"bias": "v(sibia)", "core": "v(sicor)", "tia": "v(sitia)", "rect": "v(sirec)"}
 RAMPS = {"fast": 1e-6, "slow": 50e-6}
+RING_RAMP = 1e-6
 
 
 def settling(folder, vdd):
     settles = {}
     for ramp, ramp_end in RAMPS.items():
         wave = read_wrdata(folder / f"startup_{ramp}.txt")
-        time = wave["time"]
         for block, column in BLOCKS.items():
-            settles[f"{block}_{ramp}"] = settle_time(time, wave[column], ramp_end)
+            settles[f"{block}_{ramp}"] = settle_time(wave["time"], wave[column], ramp_end)
 
-        # ring: rms differential swing near the rails, little common mode
-        differential, common = np.sqrt(np.abs(wave["v(sdm)"])), np.sqrt(np.abs(wave["v(scm)"]))
-        running = (differential > 0.5 * vdd) & (common < 0.3 * differential)
-        settles[f"ring_{ramp}"] = first_lasting(time, running, ramp_end)
-        print(f"ring_dm_v_{ramp} = {differential[-1]:.4g}")
-        print(f"ring_cm_dm_{ramp} = {common[-1] / differential[-1]:.4g}")
+    # ring: rms differential swing near the rails, little common mode
+    wave = read_wrdata(folder / "startup_ring.txt")
+    time = wave["time"]
+    settles["lo_fast"] = settle_time(time, wave["v(silo)"], RING_RAMP)
+    differential, common = np.sqrt(np.abs(wave["v(sdm)"])), np.sqrt(np.abs(wave["v(scm)"]))
+    running = (differential > 0.5 * vdd) & (common < 0.3 * differential)
+    settles["ring_fast"] = first_lasting(time, running, RING_RAMP)
+    print(f"ring_dm_v = {differential[-1]:.4g}")
+    print(f"ring_cm_dm = {common[-1] / differential[-1]:.4g}")
 
     for name, seconds in settles.items():
         print(f"settle_{name}_us = {seconds * 1e6:.4g}")

@@ -1,4 +1,4 @@
-startup: supply ramps of 1 us and 50 us with the ring running
+startup: block currents and ring after supply ramps
 
 * ----------------------------------------------------------------------------
 * startup.sp    block currents and ring after supply ramps
@@ -17,8 +17,8 @@ vmrec vsup vdd_rect 0
 vmcmp vsup vdd_comp 0
 vmbia vsup vdd_bias 0
 
-* pins: en with the supply (first run) or after it (second run), mid code and
-* control, trims at mid, detector idle with the integrator dumped
+* pins: en with the supply (first run) or held low, mid code and control,
+* trims at mid, detector idle with the integrator dumped
 ven   en_s 0 pwl(0 0 {ten0} 0 {ten1} {vdd})
 ren   en_s en 100
 rctl  vsup vctrl 20k
@@ -75,24 +75,33 @@ xs7 cm   scm   smooth
 
 .options klu
 .control
-save v(silo) v(sicor) v(sitia) v(sirec) v(sibia) v(sdm) v(scm) v(vsup)
 set wr_singlescale
 set wr_vecnames
 
-* fast ramp, en following the supply; the TIA is the slowest block, at about
-* 1.8 us after the ramp, and the last 0.5 us give the final values
+* fast ramp with en following the supply: the ring starts while the supply
+* rises, the hardest case for its start circuit
+save v(vsup) v(silo) v(sdm) v(scm)
+tran 1n 1.8u 0 1n uic
+linearize
+wrdata startup_ring.txt v(vsup) v(silo) v(sdm) v(scm)
+destroy all
+
+* the blocks after a fast and a slow ramp, with the ring held off, which keeps
+* these runs short; the TIA is the slowest block, at about 1.8 us after the
+* ramp, and the last 0.5 us give the final values
+alterparam ten0 = 100u
+alterparam ten1 = 100.1u
+reset
+save v(vsup) v(sicor) v(sitia) v(sirec) v(sibia)
 tran 1n 3.5u 0 1n uic
 linearize
-wrdata startup_fast.txt v(vsup) v(silo) v(sicor) v(sitia) v(sirec) v(sibia) v(sdm) v(scm)
-
-* slow ramp, en raised when the supply is up; the blocks have settled on the
-* ramp, so 0.8 us after en shows the ring and the final values
+wrdata startup_fast.txt v(vsup) v(sicor) v(sitia) v(sirec) v(sibia)
+destroy all
 alterparam tramp = 50u
-alterparam ten0 = 50u
-alterparam ten1 = 50.1u
 reset
-tran 2n 50.8u 0 1n uic
+save v(vsup) v(sicor) v(sitia) v(sirec) v(sibia)
+tran 5n 51u 0 5n uic
 linearize
-wrdata startup_slow.txt v(vsup) v(silo) v(sicor) v(sitia) v(sirec) v(sibia) v(sdm) v(scm)
+wrdata startup_slow.txt v(vsup) v(sicor) v(sitia) v(sirec) v(sibia)
 .endc
 .end

@@ -63,7 +63,8 @@ stands in ``signoff/pending``.
        footer, and the TIA tail is cut off.
      - lvt devices in the Gm segments and the TIA input pair; every bench
        prints the Vds - Vdsat margins of its current sources.
-     - ``margin_*`` figures of the block benches at every corner;
+     - ``margin_*`` figures of the block benches and of the whole circuit's
+       operating point in ``chain``, ``compress`` and ``top`` at every corner;
        ``compression`` at ss_cold; ``tia_stb``.
    * - DR-6
      - high
@@ -89,7 +90,9 @@ stands in ``signoff/pending``.
        pass a run's time limit.
      - Runs start from the operating point with 0.6 us of settling and one IF
        period measured; KLU; only measured nodes saved; explicit minutes.
-     - CPU table in ``doc/datasheet.rst`` from the CI run.
+     - CPU table in ``doc/datasheet.md`` from the sign-off run; ``set
+       xtrtol=7`` keeps ngspice's transient tolerance beside the XSPICE
+       sequencer.
    * - DR-9
      - medium
      - The benches add up to 250 to 480 CPU minutes with faults and layout.
@@ -117,3 +120,120 @@ stands in ``signoff/pending``.
        detector 3 dB short at -25 dBm.
      - Start-up tone at -22 dBm at the port.
      - ``top`` and ``top_lsb`` print the pin amplitude (``pin_mv``).
+
+2. Second review of the plan
+============================
+
+Four further cases were found by reading the plan and the specification. Each
+was followed to a run or a rule; the table gives the state of each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 6 30 30 28
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - P2-1
+     - high
+     - With the null at (16,16), the sequence (20,16), (16,16), (16,20),
+       (16,12) leaves every comparison with the new reading on cap A and the
+       larger one, so a comparator stuck at one output scores 3 of 3.
+     - Sequences (24,16), (20,16), (16,16), (16,20) and (18,16), (17,16),
+       (16,16), (16,17): the right decisions are better, better, worse and
+       the comparator's output takes both values.
+     - ``benches/top.py`` sequences; ``tests/test_decisions.py`` (stuck
+       decisions score less than 3); ``top`` at tt gave q both ways.
+   * - P2-2
+     - high
+     - A trim step moves the TIA's DC output by about 20 mV, which a slow
+       AC coupling leaves in the integration window, where the rectifier
+       reads it as signal.
+     - Rectifier coupling corner near 2 MHz, chosen with the 100 ns settle;
+       ``detect`` applies a 20 mV step before a 7 mV reading.
+     - ``detect_dc_step`` row: met at tt (0.32 mV), missed at ss_cold
+       (4.4 mV) and ff_hot (2.3 mV), listed in ``signoff/pending``; the
+       code-dependent DC offset in ``model_trim`` *to come*.
+   * - P2-3
+     - high
+     - Calibration that starts at reset release runs before the bias, TIA
+       and ring have settled, finds no better trial and stops at (16,16).
+     - The cal logic takes a start input from the user and waits at least
+       10 us after enable; an early start is a case of its logic bench.
+     - cal logic and its bench *to come* (``harmix:spec:logic_bench``
+       pending).
+   * - P2-4
+     - high
+     - Gain and rejection are measured on the schematic core, whose three
+       equal paths cancel whatever the layout does; 20 fF more on one LO line
+       would take rejection to about 30 dB unseen.
+     - ``chain`` takes the core from ``$SIGNOFF_NETLIST``, which is the
+       extracted core once the core has its layout key.
+     - the drawn core *to come* (``core_layout`` pending).
+
+3. Review of the first cut
+==========================
+
+The changes made while the first cut was built (switch size, the comparator's
+bias pin, the core's precharge and common-mode loop, the TIA, rectifier and
+comparator as built, the sequencer, the function sequences, the LO reference and
+the benches' run lengths) were reviewed by a reader who had no part in them,
+with short simulations of single blocks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 6 30 30 28
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R-1
+     - high
+     - The sequencer took the higher held reading as the worse one, but the
+       rectifier's held level falls as the amplitude rises; ``top`` at tt
+       gave 1 right decision of 3.
+     - Polarity corrected in ``logic/seq.sv``.
+     - ``top`` at tt: 3 of 3 (``doc/notes/seq-decision-polarity.md``).
+   * - R-2
+     - high
+     - At ss_cold, supply ramps of 7 to 10 us left the core's precharge open
+       (standard pfet in its power-up inverter) and the core took 11 to
+       13 us to settle.
+     - lvt pfet in the power-up inverter.
+     - ``core_startup`` row over 1 to 20 us ramps at every corner (worst
+       8.3 us at 15 us, ss_cold).
+   * - R-3
+     - high
+     - The Gm outputs are 1.2 to 2 kohm a side, not a current source; the
+       TIA loses 4 dB at 5 MHz, which its bench with a 1 pF source hid.
+     - ``tia_stb`` drives the TIA from the core; the design fix (longer Gm
+       devices or more amplifier bandwidth) is still open.
+     - ``tia_gain`` row, missed and listed in ``signoff/pending``; ``cg``
+       still met at every corner.
+   * - R-4
+     - high
+     - Ring phase sigma of 2 to 4 degrees: an ideal search over the trim
+       range leaves 6 to 15 % of parts under 30 dB (worst of 40 draws 20 to
+       25 dB).
+     - Not fixed: lower phase spread (longer ring devices, at a cost in
+       power and range), a wider trim or a phase trim.
+     - ``trim`` row, pending until ``model_trim`` is built.
+   * - R-5
+     - medium
+     - The start-up bench with the ring running through both ramps did not
+       end within its 40 minutes.
+     - The ring runs in the fast-ramp run only (en following the supply);
+       the block currents are taken with the ring held off.
+     - ``startup`` at every corner in CI.
+   * - R-6
+     - low
+     - With the null at (16,16), ``top_lsb`` compares readings that differ by
+       2:1 or more, far easier than the 11 % change of the hardest step at
+       the 30 dB point.
+     - None in ``top_lsb``, whose locked row asks for 1-LSB steps around the
+       optimum; the hard case is held by the detector's own row.
+     - ``detect_step`` (a 10 % change at 7 mV reads 1.5 mV or more).

@@ -6,7 +6,8 @@ import math
 import os
 from pathlib import Path
 
-from .bench import MAX_STEP, SimulationError, emf_amplitude, say
+from .bench import MAX_STEP, SimulationError, emf_amplitude, figure, say
+from . import margins
 from .measure import crossing_frequency, tone_amplitude
 
 CLOCK_PERIOD = 25e-9
@@ -137,7 +138,8 @@ LO_CHECK = 100e-9
 
 def lo_in_circuit(bench, code, vctrl):
     """The LO frequency with the real core load and supply, from a short whole-circuit
-    run without a tone; the tones are placed from it."""
+    run without a tone; the tones are placed from it. The operating point before it
+    gives the current sources' margins."""
     body = f"""
 vsup vdd 0 {{vdd}}
 {lo_pins(bench.vdd, code, vctrl)}
@@ -148,13 +150,18 @@ rsrcn rfn 0 200
 {harmix_instance()}
 .options klu
 .control
+op
+{margins.control()}
+destroy all
 save v(xdut.l1p) v(xdut.l1n)
 tran 10p {LO_CHECK:.6g} 0 {MAX_STEP:.3g}
 set wr_singlescale
 set wr_vecnames
 wrdata lo_check.txt v(xdut.l1p) v(xdut.l1n)
 .endc"""
-    bench.run("lo_check", "LO in the whole circuit", body)
+    log = bench.run("lo_check", "LO in the whole circuit", body)
+    for label, margin in margins.read(log.read_text()).items():
+        figure(f"margin_{label}", margin)
     wave = bench.waves("lo_check")
     frequency = crossing_frequency(wave["time"], wave["v(xdut.l1p)"], wave["v(xdut.l1n)"],
                                    hysteresis=0.2 * bench.vdd, start=LO_CHECK - 40e-9)
