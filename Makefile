@@ -5,7 +5,7 @@
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIG  := signoff/harmix.toml
 CORNER  ?= tt
-BENCHES := chain compress lo_range top top_lsb tia_stb startup gm comp_offset detect bias
+BENCHES := chain compress lo_range top top_lsb tia_stb startup core_startup gm comp_offset detect
 
 .PHONY: all logic test signoff check $(BENCHES)
 

@@ -88,12 +88,13 @@ destroy all
 
 * the blocks after a fast and a slow ramp, with the ring held off, which keeps
 * these runs short; the TIA is the slowest block, at about 1.8 us after the
-* ramp, and the last 0.5 us give the final values
+* ramp at tt and still rising 2.5 us after it at ss_cold, so the fast run lasts
+* 8 us; the last 0.5 us give the final values
 alterparam ten0 = 100u
 alterparam ten1 = 100.1u
 reset
 save v(vsup) v(sicor) v(sitia) v(sirec) v(sibia)
-tran 1n 3.5u 0 1n uic
+tran 2n 8u 0 2n uic
 linearize
 wrdata startup_fast.txt v(vsup) v(sicor) v(sitia) v(sirec) v(sibia)
 destroy all

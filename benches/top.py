@@ -64,7 +64,7 @@ set wr_singlescale
 set wr_vecnames
 wrdata {sequence}.txt v(ifp) v(ifn) v(rfp) v(rfn) v(xdut.l1p) v(xdut.l1n) v(better_a) v(valid_a) i(vsup)
 .endc"""
-    bench.run(sequence, f"{sequence}: trim readings under the start-up tone", body)
+    bench.run(sequence, f"{sequence}: trim readings under the start-up tone", body, simulated=stop)
     wave = bench.waves(sequence)
     time = wave["time"]
 

@@ -154,7 +154,7 @@ was followed to a run or a rule; the table gives the state of each.
      - Rectifier coupling corner near 2 MHz, chosen with the 100 ns settle;
        ``detect`` applies a 20 mV step before a 7 mV reading.
      - ``detect_dc_step`` row: met at tt (0.32 mV), missed at ss_cold
-       (4.4 mV) and ff_hot (2.3 mV), listed in ``signoff/pending``; the
+       (4.75 mV) and ff_hot (2.3 mV), listed in ``signoff/pending``; the
        code-dependent DC offset in ``model_trim`` *to come*.
    * - P2-3
      - high

@@ -5,6 +5,7 @@
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -66,6 +67,7 @@ class Bench:
         self.vdd = float(os.environ["SIGNOFF_VDD"])
         self.corner = os.environ.get("SIGNOFF_CORNER", "")
         self.runs = 0
+        self.costs = []   # (name, CPU seconds, simulated seconds or None) a run
 
     def includes(self, top=True):
         lines = [f'.include "{self.header}"', f'.include "{self.netlist}"',
@@ -74,14 +76,17 @@ class Bench:
             lines.append(f'.include "{ROOT / "circuits" / "harmix.spice"}"')
         return "\n".join(lines)
 
-    def run(self, name, title, body, top=True):
-        """Write NAME.sp, run it in the run folder and return its log; a failed run raises."""
+    def run(self, name, title, body, top=True, simulated=None):
+        """Write NAME.sp, run it in the run folder and return its log; a failed run raises.
+        Each run's CPU time is kept, with the simulated span where the caller gives it."""
         deck = self.folder / f"{name}.sp"
         log = self.folder / f"{name}.log"
         deck.write_text(f"* {title}\n{self.includes(top)}\n{body}\n.end\n")
         self.runs += 1
+        before = cpu_of_children()
         result = subprocess.run(["ngspice", "-b", deck.name, "-o", log.name], cwd=self.folder,
                                 stdout=subprocess.DEVNULL, stderr=subprocess.PIPE, text=True)
+        self.costs.append((name, cpu_of_children() - before, simulated))
         text = log.read_text(errors="replace") if log.is_file() else ""
         bad = [line.strip() for line in text.splitlines() if FAILURE.search(line)]
         if result.returncode != 0 or bad:
@@ -134,10 +139,30 @@ def code_sources(bits):
     return "\n".join(f"vc{bit} c{bit}_s 0 {level}\nrc{bit} c{bit}_s c{bit} 100" for bit, level in enumerate(levels))
 
 
+def cpu_of_children():
+    """User and system CPU seconds of the finished child processes."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def cost_figures(costs):
+    """CPU minutes of all runs, and the rate of the longest-running whole-circuit
+    run in simulated ns per CPU minute (run lengths are planned with it)."""
+    figures = {"cpu_min": sum(cpu for _, cpu, _ in costs) / 60}
+    timed = [(cpu, simulated) for _, cpu, simulated in costs if simulated and cpu > 0]
+    if timed:
+        cpu, simulated = max(timed)
+        figures["rate_ns_per_cpu_min"] = simulated * 1e9 / (cpu / 60)
+    return figures
+
+
 def main(function):
     """Run a bench's body; any failure prints its reason and exits non-zero."""
     try:
-        function(Bench())
+        bench = Bench()
+        function(bench)
+        for name, value in cost_figures(bench.costs).items():
+            figure(name, value)
     except (SimulationError, MeasurementError) as error:
         print(f"bench failed: {error}".replace("=", ":"), file=sys.stderr)
         sys.exit(1)

@@ -194,7 +194,7 @@ set wr_singlescale
 set wr_vecnames
 wrdata {name}.txt v(ifp) v(ifn) v(rfp) v(rfn) v(xdut.l1p) v(xdut.l1n)
 .endc"""
-    bench.run(name, f"{name}: {tone / 1e6:.4f} MHz at {dbm} dBm", body)
+    bench.run(name, f"{name}: {tone / 1e6:.4f} MHz at {dbm} dBm", body, simulated=stop)
     wave = bench.waves(name)
     time = wave["time"]
     lo = crossing_frequency(time, wave["v(xdut.l1p)"], wave["v(xdut.l1n)"],

@@ -4,7 +4,7 @@
 
 import pytest
 
-from harmix.bench import FAILURE, emf_amplitude
+from harmix.bench import FAILURE, cost_figures, emf_amplitude
 from harmix.frontend import (CLOCK_PERIOD, bits, first_edge, frame_start, integrate_window,
                              rf_source, trim_schedule)
 
@@ -66,3 +66,18 @@ def test_log_failures_are_seen(line):
 def test_ordinary_log_lines_pass():
     for line in ["Doing analysis at TEMP = 27.000000", "No. of Data Rows : 10500", "Using SPARSE 1.3"]:
         assert not FAILURE.search(line)
+
+
+@pytest.mark.parametrize("costs", [
+    [("lo", 30.0, None), ("wanted", 120.0, 800e-9), ("blocker", 60.0, 810e-9)],
+    [("blocker", 60.0, 810e-9), ("lo", 30.0, None), ("wanted", 120.0, 800e-9)],
+])
+def test_cost_counts_every_run_and_rates_the_longest(costs):
+    figures = cost_figures(costs)
+    assert figures["cpu_min"] == pytest.approx(3.5)
+    # 800 ns in 2 CPU minutes, not the shorter run's 810 ns in 1
+    assert figures["rate_ns_per_cpu_min"] == pytest.approx(400)
+
+
+def test_cost_without_timed_runs_gives_no_rate():
+    assert cost_figures([("lo", 6.0, None)]) == {"cpu_min": pytest.approx(0.1)}

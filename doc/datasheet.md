@@ -31,3 +31,130 @@ SystemVerilog, and the measurements are Python.
  seq (40 MHz): int, dump, hold_a, hold_b, az, cmp_clk ----------> rect (I&D, hold A/B) - comp - q
  bias: beta-multiplier reference -> core, tia, rect, comp
 ```
+
+## 3. Pins
+
+The top level, `circuits/harmix.spice`, has the pins below. Digital inputs are
+0 V / vdd levels.
+
+| pin | direction | function |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V |
+| rfp, rfn | input | differential RF from the balun, DC 0 V (on-chip 2 x 200 ohm to vss) |
+| en | input | ring enable; low holds the ring's first stage at a defined state |
+| vctrl | input | LO fine tune, 0 to vdd, frequency rising with vctrl |
+| c0 to c3 | input | LO coarse code, c0 the LSB, frequency rising with the code |
+| t2_0 to t2_4, t3_0 to t3_4 | input | gain trims of paths 2 and 3, bit 0 the LSB; path 1 is fixed at 10000 |
+| int, dump, hold_a, hold_b, az, cmp_clk | input | detector controls from the sequencer |
+| q | output | comparator decision, high when the reading on A exceeds the one on B |
+| ifp, ifn | output | differential IF at the TIA output |
+
+## 4. Operation
+
+### 4.1 Frequency plan
+
+The LO runs at one third of the RF less the IF, low side. The three advertising
+channels need the LO frequencies below; the benches use channel 37.
+
+| channel | RF (MHz) | LO (MHz) | blocker at LO + 5 MHz (MHz) |
+|---|---|---|---|
+| 37 | 2402 | 799 | 804 |
+| 38 | 2426 | 807 | 812 |
+| 39 | 2480 | 825 | 830 |
+
+A level in dBm is the available power of the 50 ohm source. Conversion gain is the
+differential IF amplitude over the source's EMF/2. Rejection compares the IF
+amplitude per differential pin amplitude of the wanted tone (3 f_LO + 5 MHz) and
+of the blocker (f_LO + 5 MHz), both measured in the run, which takes the balun
+out; the two tones enter at the same port power. Tones are placed from the LO
+frequency measured in a short whole-circuit run, and the IF is measured at its
+actual frequency over whole periods.
+
+### 4.2 Reading sequence
+
+The sequencer runs at 40 MHz. One reading takes 16 cycles (400 ns), in the order
+below. A new reading always goes to the hold cap that does not hold the best
+reading so far, so every reading is compared with the best one before it. The
+rectifier's held level falls as the IF amplitude rises, so the new reading is the
+better one when it is the higher.
+
+| cycles | signal high | action |
+|---|---|---|
+| 0 to 3 | none | settling after a trim change |
+| 4 to 11 | int | rectified IF integrated for 200 ns, one IF period |
+| 12 | hold_a or hold_b | integrator sampled onto the cap not holding the best reading |
+| 13 | az | comparator preamp stores its offset |
+| 14 | cmp_clk | StrongARM decision, held in its SR latch |
+| 15 | dump | integrator reset; the decision is registered at the end of the cycle |
+
+The integrator is held dumped while the sequencer is in reset, so the first
+reading starts from zero; the first reading is not compared. The start-up tone is
+a CW tone at f_LO + 5 MHz, -22 dBm at the port.
+
+## 5. Performance
+
+All figures in this section are from the schematic: no block is drawn yet, and
+no figure comes from an extracted layout. The sign-off table of the whole run
+is in `README.md`, with the run that made it. The figures below name the bench
+and corner; the model is not built yet, so no figure comes from it.
+
+PERFORMANCE_TABLE
+
+## 6. Blocks
+
+| block | file | what sets it | current at tt |
+|---|---|---|---|
+| LO | `circuits/lo_vco.spice` | three-stage current-starved differential ring with cross pairs; starving current in units of about 2.7 uA from a (vdd − Vgs)/R reference, two always on and 1, 2, 4 and 8 on the coarse code; vctrl adds up to about 2.7 units, about two code steps; en low holds the ring at rest | see `top.power_mw` (whole circuit) |
+| mixer quad | `circuits/mixer_quad.spice` | NMOS switches W 5 um in two fingers, Ron about 90 ohm at full gate drive; W 10 um loaded the 400 ohm pins to about 30 ohm (`doc/notes/mixer-pin-loading.md`) | none |
+| Gm | `circuits/gm_trim.spice` | inverter pair in weak inversion (gm/Id near 24 n, 17 p), shared header and footer, 84 units main plus binary trim segments of 1 to 16 units; gain (84 + code)/100 | about 1 uA a unit, 100 units a path |
+| core | `circuits/core.spice` | three quads and Gm, Cac 4 pF with 1.3 Mohm gate bias, trip-point replica for vcm, pfet-input common-mode loop on a 2 × 3 pF integrator, power-up precharge of the Gm gates | bias 5 uA in |
+| TIA | `circuits/tia.spice` | two-stage Miller amplifier, W 360 um input pair in weak inversion, R_F 20 kohm and C_F 0.62 pF, degenerated CMFB, start-up sinks | bias 5 uA in |
+| rectifier | `circuits/rect.spice` | 0.6 pF and 130 kohm coupling (2 MHz corner), weak-inversion pair with commutator and mirror, integrator with dump, follower and two hold caps A and B with half-size dummies | bias 5 uA in |
+| comparator | `circuits/comp.spice` | pfet preamp with its offset stored on az, input selector with a charge-returning mirror copy, second stage, StrongARM and SR latch | bias 5 uA in |
+| bias | `circuits/bias.spice` | beta multiplier of a standard and a low-Vt nfet of equal size, low-Vt pfet mirror, kick start-up, four 5 uA outputs with L 2 um | four 5 uA outputs |
+| sequencer | `logic/seq.sv` | 40 MHz, 16 cycles a reading, best-cap bookkeeping; run in ngspice through d_cosim and the kit's buffer cells | digital |
+
+The reasons for each size stand in comments beside the devices; the design
+failures met while sizing them are in `doc/notes/`.
+
+## 7. Verification
+
+Each bench lies under `benches/` and is registered in `signoff/harmix.toml`;
+`make BENCH` runs it at one corner (`CORNER=tt` by default).
+
+| bench | kind | what it shows |
+|---|---|---|
+| `chain` | command | LO tuned to 799 MHz by code search and false position on vctrl, the LO measured in the whole circuit, then conversion gain and fundamental rejection from two tone runs |
+| `compress` | command | gain at -32 dBm against the small-signal gain, ss_cold |
+| `top`, `top_lsb` | command | whole circuit with the sequencer in d_cosim: four readings on trim steps under the start-up tone, three decisions, supply power |
+| `startup` | deck + post | block currents and the ring after 1 us and 50 us supply ramps |
+| `lo_range` | deck + post | frequency of every coarse code at vctrl 0 and vdd, at -40 and 85 C |
+| `tia_stb` | deck | differential and common-mode loop margins with the core as the source; transimpedance loss at 5 MHz |
+| `core_startup` | deck | core and common-mode currents after ramps of 1 to 20 us |
+| `gm` | deck | Gm transconductance at 5 MHz, its common-mode loop's margin, the carry step under mismatch |
+| `comp_offset` | deck | comparator offset after auto-zero, under mismatch |
+| `detect` | deck | rectifier and hold: step resolution, droop, A/B mismatch, DC-step rejection |
+
+Each whole-circuit run prints the Vds − Vdsat margin of every current source at
+its operating point (`harmix/margins.py`).
+
+### 7.1 CPU time
+
+CPU_TABLE
+
+## 8. Open items
+
+`signoff/pending` lists every figure not met and every part not built yet,
+with its reason and best figure; CI prints it. In short, at this release:
+
+- not built yet: the phasor model (`model_cg`, `trim`, the stretch row
+  `h5_rej`), the calibration logic with its start input, bench, reset test and
+  OpenROAD flow, the drawn core, the noise bench (stretch row `nf`) and the
+  four planted faults;
+- missed, not yet attempted: the TIA's transimpedance loss at 5 MHz with the
+  core as its source (`tia_gain`), the comparator's offset under mismatch
+  (`comp_offset`), the droop of a held reading at ff_hot (`detect_droop`) and
+  the rectifier's response to a DC step at ss_cold and ff_hot
+  (`detect_dc_step`);
+- at risk: the ring's phase spread of 2 to 4 degrees (sigma), seen in the
+  ring's own runs, against the trim row (`doc/design_review.rst`, R-4).
