@@ -90,15 +90,19 @@ stands in ``signoff/pending``.
        pass a run's time limit.
      - Runs start from the operating point with 0.6 us of settling and one IF
        period measured; KLU; only measured nodes saved; explicit minutes.
-     - CPU table in ``doc/datasheet.md`` from the sign-off run; ``set
-       xtrtol=7`` keeps ngspice's transient tolerance beside the XSPICE
-       sequencer.
+     - Command benches print ``cpu_min`` and ``rate_ns_per_cpu_min``; the
+       CPU table in ``doc/datasheet.md`` (7.1) gives 56 to 67 simulated ns
+       per CPU minute, about 3.3 times slower than planned, and no run over
+       its minutes; ``set xtrtol=7`` keeps ngspice's transient tolerance
+       beside the XSPICE sequencer.
    * - DR-9
      - medium
      - The benches add up to 250 to 480 CPU minutes with faults and layout.
      - ``model_trim`` at about 15 s a sample; the model's fault as a short
        command; about 240 CPU minutes in all.
-     - CI wall time printed by ``.ci/run``; ``model_trim`` *to come*.
+     - CI wall time printed by ``.ci/run``: 59 min for the first cut, over
+       the 30 min aim (``ci_time`` in ``signoff/pending``); ``model_trim``
+       *to come*.
    * - DR-10
      - medium
      - 100 kohm gate-bias resistors and 1 mS a side give 19 to 25 dB DSB noise
@@ -154,7 +158,7 @@ was followed to a run or a rule; the table gives the state of each.
      - Rectifier coupling corner near 2 MHz, chosen with the 100 ns settle;
        ``detect`` applies a 20 mV step before a 7 mV reading.
      - ``detect_dc_step`` row: met at tt (0.32 mV), missed at ss_cold
-       (4.75 mV) and ff_hot (2.3 mV), listed in ``signoff/pending``; the
+       (4.75 mV) and ff_hot (2.37 mV), listed in ``signoff/pending``; the
        code-dependent DC offset in ``model_trim`` *to come*.
    * - P2-3
      - high

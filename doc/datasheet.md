@@ -93,12 +93,54 @@ a CW tone at f_LO + 5 MHz, -22 dBm at the port.
 
 ## 5. Performance
 
-All figures in this section are from the schematic: no block is drawn yet, and
-no figure comes from an extracted layout. The sign-off table of the whole run
-is in `README.md`, with the run that made it. The figures below name the bench
-and corner; the model is not built yet, so no figure comes from it.
+All figures in this section are from the schematic: no block is drawn yet, so
+none comes from an extracted layout, and the model is not built yet, so none
+comes from it. The sign-off table of the same run is in `README.md`.
 
-PERFORMANCE_TABLE
+They are the figures of the clean-clone CI run of commit 0a7e639 (`signoff run
+signoff/harmix.toml`, whole), schematic, one value a corner; a dash marks a
+corner that the row does not name. `lo_range` met at both temperatures of
+every corner. The carry step's spread (`gm_carry`) was 0.155 LSB sigma over
+40 draws at tt, the comparator's offset (`comp_offset`) 1.36 mV sigma over 20
+draws at tt (missed), and the core's settling (`core_startup`) at most
+8.22 us, after a 15 us ramp at ss_cold.
+
+| figure | unit | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| conversion gain, 50 ohm port to IF (`cg`) | dB | ≥ 20 | 23.1 | 23.9 | 21 |
+| rejection of a blocker at f_LO + 5 MHz, mid trim (`fund_rej`) | dB | ≥ 35 | 74.3 | 81.3 | 80.8 |
+| gain change at -32 dBm (`compression`) | dB | ≤ 1 | — | 0.23 | — |
+| supply power, whole circuit (`power`) | mW | ≤ 4.5 | 2.87 | — | — |
+| right decisions, 4-LSB steps (`function`) |  | ≥ 3 | 3 | 3 | 3 |
+| right decisions, 1-LSB steps (`function_lsb`) |  | ≥ 3 | 3 | — | — |
+| TIA loop phase margin (`tia_pm`) | deg | ≥ 45 | 108 | 115 | 107 |
+| TIA common-mode loop phase margin (`tia_cm_pm`) | deg | ≥ 45 | 61.8 | 72.2 | 53.3 |
+| settling after a supply ramp (`startup`) | us | ≤ 10 | 1.8 | 2.25 | 1.55 |
+| Gm a side at 5 MHz (`gm_5mhz`) | mS | ≥ 2 | 2.25 | 2.42 | 2.09 |
+| Gm common-mode loop phase margin (`gm_cm_pm`) | deg | ≥ 45 | 92.6 | 97.2 | 91.5 |
+| TIA loss at 5 MHz, core as source (`tia_gain`) | dB | ≤ 2.5 | 4.12 (missed) | 4.31 (missed) | 4.44 (missed) |
+| held change, 10 % at 7 mV (`detect_step`) | mV | ≥ 1.5 | 2.62 | 2.71 | 2.32 |
+| droop of a held reading over 4 us (`detect_droop`) | mV | ≤ 0.3 | 0.126 | 0.0153 | 0.30005 (missed) |
+| reading change after a 20 mV DC step (`detect_dc_step`) | mV | ≤ 1.5 | 0.319 | 4.75 (missed) | 2.37 (missed) |
+| part of 798 to 826 MHz not reached, -40 and 85 C (`lo_range`) | MHz | 0 | 0 | 0 | 0 |
+
+![LO frequency against coarse code](lo_range.png)
+
+LO frequency at vctrl 0 and vdd for each coarse code, tt at -40 and 85 C
+(`lo_range`, same run, schematic). Drawn by `doc/plots.py`.
+
+![supply currents after a 1 us ramp](startup.png)
+
+Block supply currents after a 1 us ramp at ss_cold, ring held off (`startup`,
+same run, schematic); the TIA is the last to settle, 2.25 us after the ramp.
+Drawn by `doc/plots.py`.
+
+![IF and decisions under the start-up tone](top.png)
+
+Differential IF through the four readings of the 4-LSB sequence at tt, with
+the sequencer's outputs (`top`, same run, schematic): trims (24,16), (20,16),
+(16,16), (16,20), decisions better, better, worse. valid and better rise
+together at the first decision. Drawn by `doc/plots.py`.
 
 ## 6. Blocks
 
@@ -140,7 +182,32 @@ its operating point (`harmix/margins.py`).
 
 ### 7.1 CPU time
 
-CPU_TABLE
+Command benches print their CPU time (`cpu_min`, the ngspice child processes)
+and the rate of their longest whole-circuit run (`rate_ns_per_cpu_min`); for
+decks the table gives the wall time from each run folder's first to last file,
+one ngspice thread a run on a loaded 8-core machine, close to its CPU time. All
+from the clean-clone CI run of commit 0a7e639.
+
+| bench | runs | plan (CPU-min) | measured (min) | rate (simulated ns per CPU-min) |
+|---|---|---|---|---|
+| chain | 3 corners, 10 to 12 simulations each | 36 | 87.6 CPU (27.7 to 30.4 a corner) | 59 to 66 |
+| compress | ss_cold | 12 | 26.6 CPU | 67 |
+| top | 3 corners | 30 | 112.3 CPU (36.1 to 39.4 a corner) | 56 to 60 |
+| top_lsb | tt | 10 | 36.1 CPU | 61 |
+| lo_range | 3 corners × 2 temperatures | 12 | 58.6 wall | |
+| startup | 3 corners | 6 | 65.8 wall | |
+| detect | 3 corners | | 20.2 wall | |
+| comp_offset | 20 draws at tt | | 20.7 wall | |
+| tia_stb, gm, core_startup | 3, 43 and 15 runs | 3 | 8.3 wall | |
+| total | | 109 of the plan's 240 for these benches | about 436 | |
+
+The plan assumed about 5 CPU-min per simulated microsecond of the whole chain
+(200 ns per CPU-min); the measured rate is 56 to 67 ns per CPU-min, about 3.3
+times slower, with KLU, a 20 ps largest step and only the measured nodes saved
+(DR-8). The whole CI took 3554 s (59 min) wall against an aim of 30 min; the
+three top runs and the three chain runs, 36 to 40 and 28 to 31 min each, set
+it. Shorter settling before the tone windows and fewer LO tuning runs are the
+next steps; this stands in `signoff/pending` as `ci_time`.
 
 ## 8. Open items
 
