@@ -10,7 +10,7 @@ from harmix.bench import MAX_STEP, ROOT, SimulationError, figure, main, say
 from harmix.decisions import count_right
 from harmix.frontend import (IF_NOMINAL, frame_start, harmix_instance, integrate_window, kit_cells,
                              lo_in_circuit, lo_pins, rf_source, sequencer, trim_schedule)
-from harmix.measure import crossing_frequency, tone_amplitude, window
+from harmix.measure import tone_amplitude, window
 
 TONE_DBM = -22
 
@@ -68,8 +68,7 @@ wrdata {sequence}.txt v(ifp) v(ifn) v(rfp) v(rfn) v(xdut.l1p) v(xdut.l1n) v(bett
     wave = bench.waves(sequence)
     time = wave["time"]
 
-    lo_run = crossing_frequency(time, wave["v(xdut.l1p)"], wave["v(xdut.l1n)"], hysteresis=0.2 * bench.vdd,
-                                start=integrate_window(RELEASE, 0)[0])
+    lo_run = bench.ring_frequency(wave, "xdut.l1", integrate_window(RELEASE, 0)[0])
     intermediate = tone - lo_run
     output = wave["v(ifp)"] - wave["v(ifn)"]
     amplitudes = []

@@ -97,6 +97,12 @@ class Bench:
     def waves(self, name):
         return read_wrdata(self.folder / f"{name}.txt")
 
+    def ring_frequency(self, wave, line, start):
+        """LO frequency from the differential crossings of one LO line (v(LINEp),
+        v(LINEn)) after `start`, with a fifth of the supply as hysteresis."""
+        return crossing_frequency(wave["time"], wave[f"v({line}p)"], wave[f"v({line}n)"],
+                                  hysteresis=0.2 * self.vdd, start=start)
+
     # LO alone, with the core's gate load, for tuning
 
     def lo_frequency(self, code, vctrl):
@@ -122,8 +128,7 @@ wrdata {name}.txt v(l1p) v(l1n)
 .endc"""
         self.run(name, f"LO alone at code {code}, vctrl {vctrl:.4f} V", body, top=False)
         wave = self.waves(name)
-        frequency = crossing_frequency(wave["time"], wave["v(l1p)"], wave["v(l1n)"],
-                                       min_crossings=8, hysteresis=0.2 * self.vdd, start=LO_SETTLE)
+        frequency = self.ring_frequency(wave, "l1", LO_SETTLE)
         say(f"LO code {code} vctrl {vctrl:.4f} V: {frequency / 1e6:.3f} MHz")
         return frequency
 

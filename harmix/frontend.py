@@ -8,7 +8,7 @@ from pathlib import Path
 
 from .bench import MAX_STEP, SimulationError, emf_amplitude, figure, say
 from . import margins
-from .measure import crossing_frequency, tone_amplitude
+from .measure import tone_amplitude
 
 CLOCK_PERIOD = 25e-9
 FRAME_CYCLES = 16
@@ -163,8 +163,7 @@ wrdata lo_check.txt v(xdut.l1p) v(xdut.l1n)
     for label, margin in margins.read(log.read_text()).items():
         figure(f"margin_{label}", margin)
     wave = bench.waves("lo_check")
-    frequency = crossing_frequency(wave["time"], wave["v(xdut.l1p)"], wave["v(xdut.l1n)"],
-                                   hysteresis=0.2 * bench.vdd, start=LO_CHECK - 40e-9)
+    frequency = bench.ring_frequency(wave, "xdut.l1", LO_CHECK - 40e-9)
     say(f"LO in the whole circuit: {frequency / 1e6:.4f} MHz")
     return frequency
 
@@ -197,8 +196,7 @@ wrdata {name}.txt v(ifp) v(ifn) v(rfp) v(rfn) v(xdut.l1p) v(xdut.l1n)
     bench.run(name, f"{name}: {tone / 1e6:.4f} MHz at {dbm} dBm", body, simulated=stop)
     wave = bench.waves(name)
     time = wave["time"]
-    lo = crossing_frequency(time, wave["v(xdut.l1p)"], wave["v(xdut.l1n)"],
-                            hysteresis=0.2 * bench.vdd, start=SETTLE)
+    lo = bench.ring_frequency(wave, "xdut.l1", SETTLE)
     intermediate = abs(tone - harmonic * lo)
     if_amplitude = tone_amplitude(time, wave["v(ifp)"] - wave["v(ifn)"], intermediate, start=SETTLE)
     pin_amplitude = tone_amplitude(time, wave["v(rfp)"] - wave["v(rfn)"], tone, start=SETTLE)

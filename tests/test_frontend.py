@@ -2,9 +2,10 @@
 # test_frontend.py    source levels, pin codes and sequencer timing
 # ----------------------------------------------------------------------------
 
+import numpy as np
 import pytest
 
-from harmix.bench import FAILURE, cost_figures, emf_amplitude
+from harmix.bench import FAILURE, Bench, cost_figures, emf_amplitude
 from harmix.frontend import (CLOCK_PERIOD, bits, first_edge, frame_start, integrate_window,
                              rf_source, trim_schedule)
 
@@ -81,3 +82,34 @@ def test_cost_counts_every_run_and_rates_the_longest(costs):
 
 def test_cost_without_timed_runs_gives_no_rate():
     assert cost_figures([("lo", 6.0, None)]) == {"cpu_min": pytest.approx(0.1)}
+
+
+def ring_bench(vdd):
+    bench = Bench.__new__(Bench)   # the run folder and kit are not needed here
+    bench.vdd = vdd
+    return bench
+
+
+def ring_wave(frequency, ripple=0.0):
+    time = np.arange(0, 100e-9, 1e-12)
+    phase = 2 * np.pi * frequency * time
+    # line 1 of the ring, rail to rail, with ripple near the crossing
+    return {"time": time,
+            "v(xdut.l1p)": 0.9 + 0.9 * np.sin(phase) + ripple * np.sin(40 * phase),
+            "v(xdut.l1n)": 0.9 - 0.9 * np.sin(phase)}
+
+
+def test_ring_frequency_reads_line_1_of_the_ring():
+    frequency = ring_bench(1.8).ring_frequency(ring_wave(799e6), "xdut.l1", 20e-9)
+    assert frequency == pytest.approx(799e6, rel=1e-4)
+
+
+def test_ring_frequency_ignores_ripple_within_the_hysteresis():
+    # 0.3 V of ripple at 40 times the LO crosses zero many times an edge
+    frequency = ring_bench(1.8).ring_frequency(ring_wave(799e6, ripple=0.3), "xdut.l1", 20e-9)
+    assert frequency == pytest.approx(799e6, rel=1e-3)
+
+
+def test_ring_frequency_needs_the_line():
+    with pytest.raises(KeyError):
+        ring_bench(1.8).ring_frequency(ring_wave(799e6), "xdut.l2", 20e-9)
