@@ -204,7 +204,9 @@ from the clean-clone CI run of commit 0a7e639.
 The plan assumed about 5 CPU-min per simulated microsecond of the whole chain
 (200 ns per CPU-min); the measured rate is 56 to 67 ns per CPU-min, about 3.3
 times slower, with KLU, a 20 ps largest step and only the measured nodes saved
-(DR-8). The whole CI took 3554 s (59 min) wall against an aim of 30 min; the
+(DR-8). The whole CI took 3554 s (59 min) wall against an aim of 30 min, and a second
+clean-clone run, of commit 2d62cd3 on a machine with nothing else running,
+gave the same figures in 2682 s (45 min); the
 three top runs and the three chain runs, 36 to 40 and 28 to 31 min each, set
 it. Shorter settling before the tone windows and fewer LO tuning runs are the
 next steps; this stands in `signoff/pending` as `ci_time`.
