@@ -4,12 +4,30 @@
 
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIG  := signoff/harmix.toml
+PDK_ROOT ?= /opt/pdk
 CORNER  ?= tt
 BENCHES := chain compress lo_range top top_lsb tia_stb startup core_startup gm comp_offset detect
 
-.PHONY: all logic test signoff check $(BENCHES)
+VENV    := build/venv
 
-all: logic
+# benches and tests run the environment's python3
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+CROSSINGS       := ss_cold_hv ff_hot_lv ss_rc_low ff_rc_high
+CROSSING_BENCHES := gm tia_stb detect core_startup lo_range chain
+JOBS            ?= 4
+
+.PHONY: all env logic layout test signoff check crossings $(BENCHES)
+
+all: env logic layout
+
+# Python environment with the measurement package, made on first use
+env: $(VENV)/.installed
+
+$(VENV)/.installed: pyproject.toml
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check --no-cache-dir -e ".[test]"
+	touch $@
 
 # sequencer for the whole-circuit benches
 logic: build/logic/seq.vvp
@@ -18,16 +36,38 @@ build/logic/seq.vvp: logic/seq.sv logic/seq_cosim.sv
 	mkdir -p build/logic
 	iverilog -g2012 -o $@ $^
 
-test:
+# drawn core from the kit's device generators
+layout: build/layout/mixgm.gds
+
+build/layout/mixgm.gds: layout/mixgm.tcl
+	mkdir -p build/layout
+	MIXGM_GDS=$@ magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	  $< > build/layout/mixgm.log 2>&1 || { tail -20 build/layout/mixgm.log; exit 1; }
+	test -s $@
+
+test: env
 	python3 -m pytest -q
 
 # one bench at one corner while designing
-$(BENCHES): logic
+$(BENCHES): env logic layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # every configuration, whole
-signoff: logic
+signoff: env logic layout
 	@status=0; for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
 	  signoff run $$config || status=1; done; exit $$status
 
 check: logic test signoff
+
+# each block's shortest bench, and the chain, at the crossing corners; outside
+# CI, about 2 CPU-hours; every row's line, met or missed, goes to summary.txt
+crossings: env logic layout
+	mkdir -p build/crossings
+	rm -f build/crossings/exits.txt
+	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	  echo $$corner $$bench; done; done | xargs -P $(JOBS) -n 2 sh -c \
+	  'signoff sim crossings/crossings.toml $$1 --corner $$0 --samples 0 -j 1 \
+	     --out build/crossings/$$0/$$1 > build/crossings/$$0-$$1.log 2>&1; \
+	   echo "$$0 $$1 exit $$?" >> build/crossings/exits.txt'
+	for log in build/crossings/*.log; do grep -H "^row " $$log; done > build/crossings/summary.txt
+	cat build/crossings/exits.txt build/crossings/summary.txt

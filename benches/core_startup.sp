@@ -34,6 +34,7 @@ rt32 0 t3_2 1k
 rt33 0 t3_3 1k
 rt34 vdd t3_4 1k
 
+.include circuits/core.spice
 xdut vdd 0 rfp rfn l1p l1n l2p l2n l3p l3n t2_0 t2_1 t2_2 t2_3 t2_4
 + t3_0 t3_1 t3_2 t3_3 t3_4 ib_gm outp outn vcm core
 

@@ -50,6 +50,7 @@ rt32 tr32 t3_2 1k
 rt33 tr33 t3_3 1k
 rt34 tr34 t3_4 1k
 
+.include circuits/core.spice
 xdut vdd 0 rfp rfn l1p l1n l2p l2n l3p l3n t2_0 t2_1 t2_2 t2_3 t2_4
 + t3_0 t3_1 t3_2 t3_3 t3_4 ib_gm outp outn vcm core
 
@@ -81,16 +82,9 @@ echo "vcm_v = $&v(vcm)"
 let cm_offset_mv = ((v(outp) + v(outn)) / 2 - v(vcm)) * 1e3
 echo "out_cm_offset_mv = $&cm_offset_mv"
 
-* Vds - Vdsat of the current sources; every enabled segment has the same
-* unit density, so the main and 16-unit segments stand for the others
-foreach path 1 2 3
-  foreach segment main s16
-    let m = abs(@m.xdut.xgm{$path}.xh_{$segment}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xgm{$path}.xh_{$segment}.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-    echo "margin_header_{$segment}_p{$path} = $&m"
-    let m = abs(@m.xdut.xgm{$path}.xf_{$segment}.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xgm{$path}.xf_{$segment}.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-    echo "margin_footer_{$segment}_p{$path} = $&m"
-  end
-end
+* Vds - Vdsat of the current sources outside the drawn cell. The extraction
+* renumbers the drawn cell's devices, so no margin is printed for its headers
+* and footers.
 foreach device bias_mirror foot_trim cm_mirror
   let m = abs(@m.xdut.x{$device}.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.x{$device}.msky130_fd_pr__nfet_01v8_lvt[vdsat])
   echo "margin_{$device} = $&m"

@@ -9,19 +9,20 @@
 * ring LO
 xlo    vdd vss en vctrl c0 c1 c2 c3 l1p_o l1n_o l2p_o l2n_o l3p_o l3n_o lo_vco
 
-* LO lines to the quads, about 150 um of metal 2 each
-rw_l1p l1p_o l1p 8
-rw_l1n l1n_o l1n 8
-rw_l2p l2p_o l2p 8
-rw_l2n l2n_o l2n 8
-rw_l3p l3p_o l3p 8
-rw_l3n l3n_o l3n 8
-cw_l1p l1p vss 30f
-cw_l1n l1n vss 30f
-cw_l2p l2p vss 30f
-cw_l2n l2n vss 30f
-cw_l3p l3p vss 30f
-cw_l3n l3n vss 30f
+* LO lines from the ring to the drawn cell's edge, about 40 um of metal 2
+* each; the lines across the cell are in its extraction
+rw_l1p l1p_o l1p 2
+rw_l1n l1n_o l1n 2
+rw_l2p l2p_o l2p 2
+rw_l2n l2n_o l2n 2
+rw_l3p l3p_o l3p 2
+rw_l3n l3n_o l3n 2
+cw_l1p l1p vss 8f
+cw_l1n l1n vss 8f
+cw_l2p l2p vss 8f
+cw_l2n l2n vss 8f
+cw_l3p l3p vss 8f
+cw_l3n l3n vss 8f
 
 * quads, transconductors and their bias; trim 1 is tied to mid inside
 xcore  vdd vss rfp rfn l1p l1n l2p l2n l3p l3n
@@ -36,7 +37,7 @@ xcomp  vdd vss ha hb ib_comp az cmp_clk q comp
 * reference
 xbias  vdd vss ib_gm ib_tia ib_rect ib_comp bias
 
-* IF and reference wiring
+* IF and reference wiring; the sum lines from the drawn cell's edge
 cw_sump sump vss 20f
 cw_sumn sumn vss 20f
 cw_vcm  vcm  vss 40f

@@ -9,10 +9,9 @@ from .measure import MeasurementError
 NFET = "sky130_fd_pr__nfet_01v8_lvt"
 PFET = "sky130_fd_pr__pfet_01v8_lvt"
 
-# label, instance path below the harmix instance, device
+# label, instance path below the harmix instance, device; the drawn cell's
+# devices are renumbered by its extraction and have no entry
 SOURCES = [
-    *[(f"gm{path}_header", f"xcore.xgm{path}.xh_main", PFET) for path in (1, 2, 3)],
-    *[(f"gm{path}_footer", f"xcore.xgm{path}.xf_main", NFET) for path in (1, 2, 3)],
     ("core_bias_mirror", "xcore.xbias_mirror", NFET),
     ("core_foot_source", "xcore.xfoot_source", PFET),
     ("core_foot_trim", "xcore.xfoot_trim", NFET),

@@ -23,12 +23,12 @@ def test_every_margin_read_with_its_sign():
     values = {label: 0.1 * index - 0.5 for index, (label, _, _) in enumerate(margins.SOURCES)}
     read = margins.read("Doing analysis\n" + log_of(values) + "\nNo. of Data Rows : 1\n")
     assert read == pytest.approx(values)
-    assert read["gm1_header"] == pytest.approx(-0.5)
+    assert read["core_bias_mirror"] == pytest.approx(-0.5)
 
 
 def test_missing_margin_fails():
     values = {label: 0.2 for label, _, _ in margins.SOURCES[1:]}
-    with pytest.raises(MeasurementError, match="gm1_header"):
+    with pytest.raises(MeasurementError, match="core_bias_mirror"):
         margins.read(log_of(values))
 
 
