@@ -2,7 +2,8 @@
 * lo_range.sp    ring frequency at every coarse code and both vctrl ends
 * ----------------------------------------------------------------------------
 
-.param b0=0 b1=0 b2=0 b3=0 fine=0
+.param b0=0 b1=0 b2=0 b3=0 fine=0 sweep=0
+.csparam sweep={sweep}
 
 * supply and controls
 vdd vdd 0 {vdd}
@@ -79,7 +80,7 @@ destroy all
 save v(xdut.p1) v(xdut.n1) v(xdut.p2) v(xdut.n2) v(xdut.p3) v(xdut.n3)
 save @m.xdut.xh1.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xh1.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xf1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xf1.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xh2.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xh2.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 save @m.xdut.xf2.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xf2.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xh3.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xh3.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xf3.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xf3.msky130_fd_pr__nfet_01v8[vdsat]
-tran 5p 15n 0 10p
+tran 10p 15n 0 20p
 wrdata lomargins_top v(xdut.p1) v(xdut.n1) v(xdut.p2) v(xdut.n2) v(xdut.p3) v(xdut.n3) @m.xdut.xh1.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xh1.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xf1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xf1.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xh2.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xh2.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xf2.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xf2.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xh3.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xh3.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xf3.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xf3.msky130_fd_pr__nfet_01v8[vdsat]
 destroy all
 if $supply < 1.7
@@ -99,41 +100,184 @@ else
 end
 alterparam fine = 0.5
 reset
-tran 5p 20n 0 10p
+tran 10p 20n 0 20p
 wrdata lomargins_channel v(xdut.p1) v(xdut.n1) v(xdut.p2) v(xdut.n2) v(xdut.p3) v(xdut.n3) @m.xdut.xh1.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xh1.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xf1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xf1.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xh2.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xh2.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xf2.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xf2.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xh3.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xh3.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xf3.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xf3.msky130_fd_pr__nfet_01v8[vdsat]
 destroy all
 delete all
 save v(l1p) v(l1n) i(vdd)
 
-* codes 15 down to 0, vctrl at vdd and at 0. Each run is sized from the one
-* before it: 50 ns for the ring's bias lines to settle after en (their time
-* constant is about 12 ns) plus 12 periods of that run, slowed by 0.45 after a
-* run at vctrl = vdd (a code's vctrl range spans up to 1.9:1 at ss) and by 0.9
-* after a run at vctrl = 0 (adjacent codes overlap).
-let tstop = 65e-9
-foreach b3 1 0
-  foreach b2 1 0
-    foreach b1 1 0
-      foreach b0 1 0
-        foreach f 1 0
-          alterparam b0 = $b0
-          alterparam b1 = $b1
-          alterparam b2 = $b2
-          alterparam b3 = $b3
-          alterparam fine = $f
-          reset
-          tran 5p $&tstop 0 10p
-          wrdata lo$b3$b2$b1$b0$f v(l1p) v(l1n) i(vdd)
-          let high = v(l1p) gt v(l1n)
-          let last = length(high) - 1
-          let before = last - 1
-          let edges = mean(abs(high[1,$&last] - high[0,$&before])) * last
-          let slowing = 0.9 - 0.45 * $f
-          let tstop = 50e-9 + 12 / slowing / (edges / 2 / tstop)
-          destroy all
+* coarse codes around the band
+* A code runs from its bottom (vctrl 0) to its top (vctrl vdd), and both rise
+* with code. The search starts at the code that the tuning search starts from
+* and adds the code below while the band's lower edge is open, or the code
+* above while its upper edge is open. It stops when the codes run cover the
+* band, or when a gap inside the band is shown: the code below tops out under
+* the lowest bottom so far, or the code above starts over the highest top, and
+* then no other code can reach into the gap. Guards of 2 MHz keep the post
+* script's own reading of a run from opening an edge or closing a gap.
+* sweep = 1 runs every code.
+* Each run measures 8 periods after the ring's bias has settled from en, sized
+* from the run before it: vctrl 0 after vdd slows a code by up to 1.9:1 (ss),
+* and a code step down by up to 1.4:1. A run whose period still moves by more
+* than 0.03 % across its window is run again with 15 ns more settling, and
+* every later run keeps it (55 to 70 ns at -40 C, 70 to 115 ns at 85 C).
+let low = 796e6
+let high = 828e6
+let inner_low = 800e6
+let inner_high = 824e6
+let gap = 0
+let settle = 56e-9
+let f = 800e6
+let slowing = 0.7
+if $supply < 1.7
+  let k = 4
+else
+  if $supply < 1.9
+    let k = 1
+  else
+    let k = 0
+  end
+end
+let fine = 1
+let lowest = k
+let highest = k
+let f_bottom = 0
+let f_top = 0
+let stage = 0
+let next = 0
+let done = 0
+let retry = 0
+let drift = 0
+let settle_ns = 0
+let tstop = 0
+let b0 = 0
+let b1 = 0
+let b2 = 0
+let b3 = 0
+if sweep > 0
+  let k = 0
+  let stage = 9
+end
+while done = 0
+  let b0 = k - 2 * floor(k / 2)
+  let b1 = floor(k / 2) - 2 * floor(k / 4)
+  let b2 = floor(k / 4) - 2 * floor(k / 8)
+  let b3 = floor(k / 8) - 2 * floor(k / 16)
+  alterparam b0 = $&b0
+  alterparam b1 = $&b1
+  alterparam b2 = $&b2
+  alterparam b3 = $&b3
+  alterparam fine = $&fine
+  reset
+  let tstop = settle + 10 / (slowing * f)
+  tran 10p $&tstop 0 20p
+  meas tran edge_first when v(l1p)=v(l1n) rise=1 from=$&settle
+  meas tran edge_mid when v(l1p)=v(l1n) rise=5 from=$&settle
+  meas tran edge_last when v(l1p)=v(l1n) rise=9 from=$&settle
+  let drift = (edge_last - edge_mid) / (edge_mid - edge_first) - 1
+  if abs(drift) > 3e-4
+    let settle = settle + 15e-9
+    let retry = 1
+    if settle > 150e-9
+      echo lo_range: the ring does not settle at code $&k
+      let done = 1
+    end
+  else
+    let retry = 0
+    let f = 8 / (edge_last - edge_first)
+    let settle_ns = settle * 1e9
+    set code = $&k
+    set end = $&fine
+    set wait = $&settle_ns
+    wrdata lo_c{$code}_f{$end}_s{$wait} v(l1p) v(l1n) i(vdd)
+  end
+  destroy all
+
+  * stage 0: top of the first code; 1: its bottom; 2: top of the code below;
+  * 3: its bottom; 4: bottom of the code above; 5: its top; 9: every code
+  if retry = 0
+    let next = 6
+    let slowing = 0.7
+    if stage = 9
+      let next = 9
+      if fine = 1
+        let fine = 0
+        let slowing = 0.45
+      else
+        let k = k + 1
+        let fine = 1
+        let slowing = 1
+        if k > 15
+          let done = 1
         end
       end
     end
+    if stage = 0
+      let f_top = f
+      let fine = 0
+      let slowing = 0.45
+      let next = 1
+    end
+    if stage = 1
+      let f_bottom = f
+    end
+    if stage = 2
+      let gap = (f lt f_bottom) * (f lt inner_high)
+      if gap > 0
+        let done = 1
+        let next = 7
+      else
+        let fine = 0
+        let slowing = 0.45
+        let next = 3
+      end
+    end
+    if stage = 3
+      let lowest = k
+      let f_bottom = f
+    end
+    if stage = 4
+      let gap = (f gt f_top) * (f gt inner_low)
+      if gap > 0
+        let done = 1
+        let next = 7
+      else
+        let fine = 1
+        let slowing = 1
+        let next = 5
+      end
+    end
+    if stage = 5
+      let highest = k
+      let f_top = f
+    end
+
+    * with both ends of every code so far: open the lower edge, then the upper
+    if next = 6
+      if f_bottom > low
+        if lowest = 0
+          let done = 1
+        else
+          let k = lowest - 1
+          let fine = 1
+          let next = 2
+        end
+      else
+        if f_top < high
+          if highest = 15
+            let done = 1
+          else
+            let k = highest + 1
+            let fine = 0
+            let slowing = 0.45
+            let next = 4
+          end
+        else
+          let done = 1
+        end
+      end
+    end
+    let stage = next
   end
 end
 .endc

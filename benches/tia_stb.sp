@@ -15,6 +15,7 @@ vrect  vrect 0 0.7
 * at mid: its outputs are about 1.2 to 2 kohm a side with 1.5 pF, which sets the
 * noise gain, and its vcm feeds the amplifier. Load: the rectifier's coupling
 * capacitor and bias resistor, its gates and 20 fF of wire.
+.include circuits/core.spice
 .subckt stb_loop vdd ibg ibt opa ona opf onf vrect vp=0 vn=0 ip=0 in=0
 xcore  vdd 0 rfp rfn vdd 0 0 vdd vdd 0 0 0 0 0 vdd 0 0 0 0 vdd ibg inp inn vcm core
 rsp    rfp  0 200

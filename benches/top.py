@@ -6,10 +6,10 @@ import argparse
 
 import numpy as np
 
-from harmix.bench import ROOT, SimulationError, figure, main, say
+from harmix.bench import MAX_STEP, ROOT, SimulationError, figure, main, say
 from harmix.decisions import count_right
 from harmix.frontend import (IF_NOMINAL, frame_start, harmix_instance, integrate_window, kit_cells,
-                             lo_pins, rf_source, sequencer, trim_schedule)
+                             lo_in_circuit, lo_pins, rf_source, sequencer, trim_schedule)
 from harmix.measure import tone_amplitude, window
 
 TONE_DBM = -22
@@ -25,11 +25,6 @@ SEQUENCES = {
 # amplitude is within 0.3 % of its final value 0.2 us after it (chain, tt).
 RELEASE = 0.16e-6
 
-# A ring's frequency moves by about 0.1 % between 20 and 40 ps steps, so the
-# LO is tuned at the same step as the run, and the tone is placed from the
-# tuned frequency; the run measures its own LO and IF. The decisions need no
-# finer step, and it costs 14 % less CPU than 20 ps.
-STEP = 40e-12
 
 
 def link_logic(bench):
@@ -45,8 +40,8 @@ def link_logic(bench):
 
 def top(bench, sequence):
     steps = SEQUENCES[sequence]
-    code, vctrl, frequency = bench.tune_lo(max_step=STEP)
-    tone = frequency + IF_NOMINAL
+    code, vctrl, _ = bench.tune_lo()
+    tone = lo_in_circuit(bench, code, vctrl) + IF_NOMINAL
     link_logic(bench)
 
     schedule = [(0.0, steps[0])] + [(frame_start(RELEASE, index), steps[index]) for index in range(1, len(steps))]
@@ -66,7 +61,7 @@ vlog  vddd 0 {{vdd}}
 * bridges here are digital, and with trtol 1 the run did not end in 50 minutes
 set xtrtol=7
 save v(ifp) v(ifn) v(rfp) v(rfn) v(xdut.l1p) v(xdut.l1n) v(better_a) v(valid_a) i(vsup)
-tran 10p {stop:.6g} 0 {STEP:.3g}
+tran 10p {stop:.6g} 0 {MAX_STEP:.3g}
 set wr_singlescale
 set wr_vecnames
 wrdata {sequence}.txt v(ifp) v(ifn) v(rfp) v(rfn) v(xdut.l1p) v(xdut.l1n) v(better_a) v(valid_a) i(vsup)

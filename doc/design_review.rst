@@ -214,8 +214,8 @@ with short simulations of single blocks.
      - high
      - The Gm outputs are 1.2 to 2 kohm a side, not a current source; the
        TIA loses 4 dB at 5 MHz, which its bench with a 1 pF source hid.
-     - ``tia_stb`` drives the TIA from the core; the design fix (longer Gm
-       devices or more amplifier bandwidth) is still open.
+     - ``tia_stb`` drives the TIA from the core; the design fix is CR-2
+       below.
      - ``tia_gain`` row, missed and listed in ``signoff/pending``; ``cg``
        still met at every corner.
    * - R-4
@@ -223,8 +223,8 @@ with short simulations of single blocks.
      - Ring phase sigma of 2 to 4 degrees: an ideal search over the trim
        range leaves 6 to 15 % of parts under 30 dB (worst of 40 draws 20 to
        25 dB).
-     - Not fixed: lower phase spread (longer ring devices, at a cost in
-       power and range), a wider trim or a phase trim.
+     - Taken up as CR-1 below, with the spread measured as the quads see
+       it.
      - ``trim`` row, pending until ``model_trim`` is built.
    * - R-5
      - medium

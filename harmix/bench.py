@@ -109,9 +109,9 @@ class Bench:
 
     # LO alone, with the core's gate load, for tuning
 
-    def lo_frequency(self, code, vctrl, max_step=MAX_STEP):
+    def lo_frequency(self, code, vctrl):
         """Frequency read after the ring and its starved rails have settled from en."""
-        name = f"lo_c{code}_v{vctrl:.4f}_s{max_step * 1e12:.0f}".replace(".", "p")
+        name = f"lo_c{code}_v{vctrl:.4f}".replace(".", "p")
         stop = LO_SETTLE + LO_MEASURE
         bits = " ".join(f"{self.vdd if code >> bit & 1 else 0}" for bit in range(4))
         body = f"""
@@ -125,7 +125,7 @@ xlo   vdd 0 en vctrl c0 c1 c2 c3 l1p l1n l2p l2n l3p l3n lo_vco
 xload l1p l1n l2p l2n l3p l3n lo_load
 .control
 save v(l1p) v(l1n)
-tran 10p {stop:.4g} 0 {max_step:.3g}
+tran 10p {stop:.4g} 0 {MAX_STEP:.3g}
 set wr_singlescale
 set wr_vecnames
 wrdata {name}.txt v(l1p) v(l1n)
@@ -136,15 +136,12 @@ wrdata {name}.txt v(l1p) v(l1n)
         say(f"LO code {code} vctrl {vctrl:.4f} V: {frequency / 1e6:.3f} MHz")
         return frequency
 
-    def tune_lo(self, target=799e6, steps=10, tolerance=0.3e6, max_step=MAX_STEP):
-        """Code, control voltage and frequency nearest the target, within the
-        tolerance; max_step is the largest time step of the runs that use it."""
+    def tune_lo(self, target=799e6, steps=10, tolerance=0.3e6):
+        """Code, control voltage and frequency nearest the target. The runs that
+        use it place their tones from the LO they measure in the circuit, so
+        the tuning need land only near channel 37."""
         start = START_CODE.get(os.environ.get("SIGNOFF_PROCESS", ""), 2)
-
-        def measure(code, vctrl):
-            return self.lo_frequency(code, vctrl, max_step)
-
-        code, vctrl, frequency = tune(measure, target, range(16), 0.0, self.vdd, start=start,
+        code, vctrl, frequency = tune(self.lo_frequency, target, range(16), 0.0, self.vdd, start=start,
                                       steps=steps, tolerance=tolerance)
         say(f"LO tuned: code {code}, vctrl {vctrl:.4f} V, {frequency / 1e6:.4f} MHz")
         return code, vctrl, frequency

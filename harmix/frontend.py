@@ -136,7 +136,7 @@ def kit_cells():
 LO_CHECK = 100e-9
 
 
-def lo_in_circuit(bench, code, vctrl, max_step=MAX_STEP):
+def lo_in_circuit(bench, code, vctrl):
     """The LO frequency with the real core load and supply, from a short whole-circuit
     run without a tone; the tones are placed from it. The operating point before it
     gives the current sources' margins."""
@@ -154,7 +154,7 @@ op
 {margins.control()}
 destroy all
 save v(xdut.l1p) v(xdut.l1n)
-tran 10p {LO_CHECK:.6g} 0 {max_step:.3g}
+tran 10p {LO_CHECK:.6g} 0 {MAX_STEP:.3g}
 set wr_singlescale
 set wr_vecnames
 wrdata lo_check.txt v(xdut.l1p) v(xdut.l1n)

@@ -68,7 +68,7 @@ measured belong to parts not built yet; they and the missed rows stand in
 ## Set-up
 
 The main job, the whole chain at the typical corner (LO tuned to channel 37,
-conversion gain and fundamental rejection):
+conversion gain and fundamental rejection on the extracted core):
 
     make chain
 
@@ -77,12 +77,16 @@ whole on each configuration in `signoff/`):
 
     make check
 
-Both need `signoff`, the sign-off command installed on this machine
-(`signoff help`); only its verdict SIGNOFF PASS counts as signed off. They also
-need ngspice 45 with XSPICE and KLU, Icarus Verilog, the SKY130 kit under
-`$PDK_ROOT`, and Python 3 with numpy and scipy (`pip install -e ".[test]"`).
-`make CORNER=ss_cold chain` and the other bench names (`make top`, `make
-lo_range`, ...) run one bench at one corner.
+Both make what they need on first use: the Python environment under
+`build/venv` (numpy, scipy and pytest from PyPI, and this package), the
+sequencer under `build/logic` and the drawn core's GDS under `build/layout`.
+They need these tools on the machine: `signoff`, the sign-off command
+(`signoff help`), whose verdict SIGNOFF PASS alone counts as signed off;
+ngspice 45 with XSPICE and KLU; Icarus Verilog; Magic with the SKY130 kit
+under `$PDK_ROOT`; and Python 3 with its venv module. `make CORNER=ss_cold
+chain` and the other bench names (`make top`, `make lo_range`, ...) run one
+bench at one corner. `make crossings` runs each block's shortest bench and the
+chain at the crossing corners of `crossings/crossings.toml`, outside CI.
 
 ## Contents
 
@@ -90,13 +94,15 @@ The table below lists where each part lies.
 
 | path | contents |
 |---|---|
-| `circuits/` | one SPICE subcircuit a block, and `harmix.spice`, which wires them with estimated wire loads |
+| `circuits/` | one SPICE subcircuit a block; `mixgm.spice` is the drawn cell (quads and Gm), `core.spice` wraps it, and `harmix.spice` wires the blocks with estimated wire loads |
+| `layout/` | `mixgm.tcl`, the Magic script that draws the core cell from the kit's device generators |
 | `logic/` | the reading sequencer (`seq.sv`) and its one-vector wrapper for ngspice's d_cosim |
 | `benches/` | ngspice decks and the command benches that tune the LO and run the whole circuit |
-| `harmix/` | measurement code: tone amplitude, LO frequency, LO tuning, decisions, settling, margins |
-| `signoff/` | the sign-off configuration, its locked limits and the pending list |
-| `doc/` | datasheet with its plots and their generator (`plots.py`), design review table and notes on design failures |
-| `tests/` | pytest of the measurement code, with its inputs in `tests/cases/` |
+| `harmix/` | measurement code: tone amplitude, LO frequency and phase, LO tuning, decisions, settling, margins |
+| `signoff/` | the sign-off configurations (`harmix.toml`, and `core.toml` for the drawn cell), the locked limits and the pending list |
+| `crossings/` | the main configuration with the crossing corners added, for `make crossings` |
+| `doc/` | datasheet with its plots and their generators (`plots.py`, `layout_plot.py`), design review table and notes on design failures |
+| `tests/` | pytest of the measurement code, with its inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 
 Items not met yet or not built yet are listed in `signoff/pending`, each with its
 reason; CI prints that list.

@@ -19,7 +19,9 @@ search uses at start-up. The technique follows the third-harmonic front end of
 "Ultra-Low Power Receivers for IoT Applications: A Review", Section IV.
 
 The circuits are hand-written SPICE on the SKY130 kit, the sequencer is
-SystemVerilog, and the measurements are Python.
+SystemVerilog, and the measurements are Python. The quads and the Gm with
+their trim segments are drawn as one cell, `mixgm`, in common centroid across
+the three paths; every whole-circuit figure is simulated on its extraction.
 
 ## 2. Block diagram
 
@@ -148,9 +150,9 @@ together at the first decision. Drawn by `doc/plots.py`.
 |---|---|---|---|
 | LO | `circuits/lo_vco.spice` | three-stage current-starved differential ring with cross pairs; starving current in units of about 2.7 uA from a (vdd − Vgs)/R reference, two always on and 1, 2, 4 and 8 on the coarse code; vctrl adds up to about 2.7 units, about two code steps; en low holds the ring at rest | see `top.power_mw` (whole circuit) |
 | mixer quad | `circuits/mixer_quad.spice` | NMOS switches W 5 um in two fingers, Ron about 90 ohm at full gate drive; W 10 um loaded the 400 ohm pins to about 30 ohm (`doc/notes/mixer-pin-loading.md`) | none |
-| Gm | `circuits/gm_trim.spice` | inverter pair in weak inversion (gm/Id near 24 n, 17 p), shared header and footer, 84 units main plus binary trim segments of 1 to 16 units; gain (84 + code)/100 | about 1 uA a unit, 100 units a path |
-| core | `circuits/core.spice` | three quads and Gm, Cac 4 pF with 1.3 Mohm gate bias, trip-point replica for vcm, pfet-input common-mode loop on a 2 × 3 pF integrator, power-up precharge of the Gm gates | bias 5 uA in |
-| TIA | `circuits/tia.spice` | two-stage Miller amplifier, W 360 um input pair in weak inversion, R_F 20 kohm and C_F 0.62 pF, degenerated CMFB, start-up sinks | bias 5 uA in |
+| Gm | `circuits/gm_trim.spice` | inverter pair in weak inversion (gm/Id near 24 n, 17 p), shared header and footer, 84 units main plus binary trim segments of 1 to 16 units; gain (84 + code)/100; a unit is a 8u/2u header, 5u inverters (L 0.35 p, 0.26 n) and a 7.5u/1.5u footer, weights set by W in fingers of 7.5 um or wider for the headers and footers | about 1 uA a unit, 100 units a path |
+| core | `circuits/core.spice` | the drawn cell `mixgm` (`circuits/mixgm.spice`: three quads and three Gm), Cac 4 pF with 1.3 Mohm gate bias, trip-point replica for vcm, pfet-input common-mode loop on a 2 × 3 pF integrator, power-up precharge of the Gm gates | bias 5 uA in |
+| TIA | `circuits/tia.spice` | two-stage Miller amplifier, W 360 um input pair at 40 uA a side in weak inversion, Cc 0.66 pF, R_F 20 kohm and C_F 0.3 pF, CMFB pair W 60 with 9 kohm degeneration, start-up sinks | bias 5 uA in |
 | rectifier | `circuits/rect.spice` | 0.6 pF and 130 kohm coupling (2 MHz corner), weak-inversion pair with commutator and mirror, integrator with dump, follower and two hold caps A and B with half-size dummies | bias 5 uA in |
 | comparator | `circuits/comp.spice` | pfet preamp with its offset stored on az, input selector with a charge-returning mirror copy, second stage, StrongARM and SR latch | bias 5 uA in |
 | bias | `circuits/bias.spice` | beta multiplier of a standard and a low-Vt nfet of equal size, low-Vt pfet mirror, kick start-up, four 5 uA outputs with L 2 um | four 5 uA outputs |
@@ -158,6 +160,34 @@ together at the first decision. Drawn by `doc/plots.py`.
 
 The reasons for each size stand in comments beside the devices; the design
 failures met while sizing them are in `doc/notes/`.
+
+### 6.1 Drawn core
+
+`mixgm` is drawn by `layout/mixgm.tcl` from the kit's device generators
+(`make layout` writes `build/layout/mixgm.gds`). The Gm devices stand in six
+rows (p trim switches, headers, p inverters, n inverters, footers, n trim
+switches) and the quads in a seventh, each device in its own guard ring, with
+tap joining the rings of a row and a dummy at each end of every row. A column
+of the rows is one segment of one path. The segments of 4 units and more are
+built as halves, placed mirrored about the cell's centre in the order main,
+16, 8, 4 and paths 1, 2, 3, so the three paths share one centroid; the 2-unit
+and 1-unit segments sit at the centre. The quads' switches are halved and
+mirrored the same way. Metal 1 tracks run across the channels between the
+rows and metal 2 drops from each terminal to its track. Each LO pair and each
+IF pair runs the full width of the cell between grounded tracks, and every LO
+and IF drop crosses its whole group of six lines, so each line has the same
+length, neighbours and crossings.
+
+The cell is 225 um by 521 um (0.116 mm²) and has 350 transistors after
+extraction, 14 of them dummies. `signoff/core.toml` holds it to zero DRC
+errors (KLayout's deck and Magic's full rules), an LVS match and a
+capacitance-only extraction, with one row on the cell alone: the six LO lines
+within 2 fF of each other.
+
+![drawn core](layout.png)
+
+The drawn core, metal 1 and 2 with the devices below them, from
+`build/layout/mixgm.gds`. Drawn by `doc/layout_plot.py`.
 
 ## 7. Verification
 

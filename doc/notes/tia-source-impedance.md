@@ -10,8 +10,8 @@ against 20 kohm), and the differential loop crosses at 5.8 MHz instead of
 R_F of 20 kohm that is a noise gain near 13, which the two-stage amplifier's
 loop gain at 5 MHz cannot carry.
 
-**Fix.** Not yet. The bench now drives the TIA from the core, so `tia_gain`
-reads the real loss and stands in the pending list. Longer Gm devices (with a
-larger Cac to keep the gate divider) or more amplifier bandwidth would take it
-back; conversion gain still meets its row at every corner with the loss
-included (`chain`).
+**Fix.** The differential loop was widened in the TIA, with the Gm left as it
+was: the input pair runs at 40 uA a side, Cc is 0.66 pF and C_F 0.3 pF, with
+the loads and the CMFB scaled to match (`doc/notes/tia-cmfb-sense-lag.md`).
+`tia_stb` on the extracted core reads a loss of 1.06 dB at tt, 1.17 dB at
+ss_cold and 1.22 dB at ff_hot.
