@@ -22,14 +22,15 @@ cpadn rfn 0 0.3p
 .ends rf_pads
 
 * LO load as the core presents it: wires and three quads with RF and IF returned
-* through about the source and gate impedances
+* through about the source and gate impedances; 45 fF a line is the drawn
+* cell's lines (37 fF, lines at tt, extracted) and the 8 fF from the ring
 .subckt lo_load l1p l1n l2p l2n l3p l3n
-cw1 l1p 0 30f
-cw2 l1n 0 30f
-cw3 l2p 0 30f
-cw4 l2n 0 30f
-cw5 l3p 0 30f
-cw6 l3n 0 30f
+cw1 l1p 0 45f
+cw2 l1n 0 45f
+cw3 l2p 0 45f
+cw4 l2n 0 45f
+cw5 l3p 0 45f
+cw6 l3n 0 45f
 rrp rfp 0 200
 rrn rfn 0 200
 xq1 rfp rfn l1p l1n i1p i1n 0 mixer_quad

@@ -5,6 +5,8 @@
 * channel 37 at each corner, chosen by the corner's supply: the coarse code
 * that the tuning search settles on, and the vctrl that puts this load at
 * 799 MHz with nominal devices
+* A sample runs where its mismatch puts it, 8 to 11 MHz sigma about 799 MHz;
+* moving a sample by 22 MHz moves its spacings by less than 0.05 deg.
 .param code={vdd < 1.7 ? 5 : (vdd > 1.9 ? 0 : 1)}
 .param vtune={vdd < 1.7 ? 1.11 : (vdd > 1.9 ? 1.457 : 1.566)}
 .param b0={floor(code/1)-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)}

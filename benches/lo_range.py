@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from harmix.coverage import band_codes, overlaps, uncovered
+from harmix.coverage import band_codes, overlaps, settle_drift, uncovered
 from harmix.measure import MeasurementError, crossing_frequency, read_wrdata, rising_crossings, window
 
 BAND_MHZ = (798.0, 826.0)
@@ -60,17 +60,9 @@ def mean_power_mw(data, vdd, settle):
     return -current * vdd * 1e3
 
 
-def settle_drift(data, vdd, settle):
-    """Relative frequency change from the first to the second half of the
-    crossings after settle."""
+def run_drift(data, vdd, settle):
     time, difference = window(data["time"], data["v(l1p)"] - data["v(l1n)"], settle, data["time"][-1])
-    crossings = rising_crossings(time, difference, 0.2 * vdd)
-    half = len(crossings) // 2
-    if half < 4:
-        raise MeasurementError(f"{len(crossings)} crossings after settling, 8 needed")
-    early = half / (crossings[half] - crossings[0])
-    late = (len(crossings) - 1 - half) / (crossings[-1] - crossings[half])
-    return early / late - 1
+    return settle_drift(rising_crossings(time, difference, 0.2 * vdd))
 
 
 def main():
@@ -93,11 +85,11 @@ def main():
                 min_crossings=8, hysteresis=0.2 * vdd, start=settle) / 1e6
             power[code, fine] = mean_power_mw(data, vdd, settle)
             periods.append((data["time"][-1] - settle) * frequency[code, fine] * 1e6)
-            drifts.append(settle_drift(data, vdd, settle))
+            drifts.append(run_drift(data, vdd, settle))
         except (MeasurementError, KeyError) as error:
             sys.exit(f"lo_range: code {code}, vctrl {'vdd' if fine else '0'}: {error}")
     if max(np.abs(drifts), default=0) > MAX_DRIFT:
-        sys.exit(f"lo_range: a run still settles, {100 * max(np.abs(drifts)):.3f} % between the halves of its window")
+        sys.exit(f"lo_range: a run still settles, {100 * max(np.abs(drifts)):.3f} % across its window")
 
     tops = {code: value for (code, fine), value in frequency.items() if fine}
     bottoms = {code: value for (code, fine), value in frequency.items() if not fine}

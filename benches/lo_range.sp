@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------------
-* lo_range.sp    ring frequency at every coarse code and both vctrl ends
+* lo_range.sp    LO coverage of the band by the coarse codes
 * ----------------------------------------------------------------------------
 
 .param b0=0 b1=0 b2=0 b3=0 fine=0 sweep=0
@@ -116,11 +116,12 @@ save v(l1p) v(l1n) i(vdd)
 * then no other code can reach into the gap. Guards of 2 MHz keep the post
 * script's own reading of a run from opening an edge or closing a gap.
 * sweep = 1 runs every code.
-* Each run measures 8 periods after the ring's bias has settled from en, sized
+* Each run measures 16 periods after the ring's bias has settled from en, sized
 * from the run before it: vctrl 0 after vdd slows a code by up to 1.9:1 (ss),
 * and a code step down by up to 1.4:1. A run whose period still moves by more
-* than 0.03 % across its window is run again with 15 ns more settling, and
-* every later run keeps it (55 to 70 ns at -40 C, 70 to 115 ns at 85 C).
+* than 0.03 % from its first 8 periods to the next 8 is run again, settling
+* longer by what a 15 ns time constant needs to bring the move to 0.01 %, and
+* every later run keeps the longer wait.
 let low = 796e6
 let high = 828e6
 let inner_low = 800e6
@@ -169,22 +170,22 @@ while done = 0
   alterparam b3 = $&b3
   alterparam fine = $&fine
   reset
-  let tstop = settle + 10 / (slowing * f)
+  let tstop = settle + 18 / (slowing * f)
   tran 10p $&tstop 0 20p
   meas tran edge_first when v(l1p)=v(l1n) rise=1 from=$&settle
-  meas tran edge_mid when v(l1p)=v(l1n) rise=5 from=$&settle
-  meas tran edge_last when v(l1p)=v(l1n) rise=9 from=$&settle
+  meas tran edge_mid when v(l1p)=v(l1n) rise=9 from=$&settle
+  meas tran edge_last when v(l1p)=v(l1n) rise=17 from=$&settle
   let drift = (edge_last - edge_mid) / (edge_mid - edge_first) - 1
   if abs(drift) > 3e-4
-    let settle = settle + 15e-9
+    let settle = settle + 15e-9 * ln(abs(drift) / 1e-4)
     let retry = 1
-    if settle > 150e-9
+    if settle > 300e-9
       echo lo_range: the ring does not settle at code $&k
       let done = 1
     end
   else
     let retry = 0
-    let f = 8 / (edge_last - edge_first)
+    let f = 16 / (edge_last - edge_first)
     let settle_ns = settle * 1e9
     set code = $&k
     set end = $&fine

@@ -5,11 +5,14 @@
 * The noise is an estimate from .noise, since ngspice has no periodic noise
 * analysis: the LO is held in one of its six states (quads 1 and 3 passing
 * straight, quad 2 crossed), every switch sits at its on-resistance or off,
-* and the chain's own noise at the IF is referred to the pins through the
-* conversion gain of a 50 % LO at the third harmonic, 2/pi of the static
-* gain for three equal paths. The source is the balun's 200 ohm a side and
-* is noiseless here; its noise enters through both sidebands.
-*   F = 1 + N_chain / (2 * 4kT0 * 400 ohm * G_c^2),  T0 = 290 K
+* and the chain's own noise at the IF is referred to the source through the
+* pin divider D and the conversion gain G_c of a 50 % LO at the third
+* harmonic, 2/pi of the static gain for three equal paths. The source is the
+* balun's 200 ohm a side, noiseless here; its noise enters through both
+* sidebands. The termination's noise is counted at the static gain.
+*   F = 1 + N_chain / (2 * 4kT0 * 400 ohm * D^2 * G_c^2),  T0 = 290 K
+* An ideal LO's 2/pi is above the chain's measured conversion (about 2.6 dB
+* at tt), so the estimate reads low by up to that much.
 
 vsup vdd 0 {vdd}
 
@@ -54,6 +57,8 @@ op
 ac lin 1 5e6 5e6
 let h_static = abs((v(ifp) - v(ifn)) / (v(rfp) - v(rfn)))
 echo "gain_static = $&h_static"
+let divider = abs(v(rfp) - v(rfn))
+echo "pin_divider = $&divider"
 let g_conv = h_static * 2 / pi
 echo "gain_conversion = $&g_conv"
 
@@ -71,6 +76,6 @@ let share = rgate / n_chain
 let nv = onoise_spectrum * 1e9
 echo "out_noise_nv = $&nv"
 echo "rgate_share = $&share"
-let nf = 10 * log10(1 + n_chain / (2 * 4 * 1.380649e-23 * 290 * 400 * ac1.g_conv * ac1.g_conv))
+let nf = 10 * log10(1 + n_chain / (2 * 4 * 1.380649e-23 * 290 * 400 * ac1.divider * ac1.divider * ac1.g_conv * ac1.g_conv))
 echo "nf_dsb_db = $&nf"
 .endc

@@ -23,10 +23,10 @@ xbit4n t4_bar t4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0
 * input, so gm is gm_n + gm_p a side with no bypass capacitor.
 *
 * Weights are set by W, with few long fingers, because every drawn finger is a
-* device of its own in the extracted runs. The kit's models are binned by
-* finger width, so every header and footer finger is 7.5u or wider and every
-* inverter finger 5u or wider, which keeps the binary weights within a few
-* per cent of binary. The segments of 4 units and more are built as halves a
+* device of its own in the extracted runs. A narrow finger carries less
+* current per um than a wide one at the same bias, so every header and footer
+* finger is 7.5u or wider and every inverter finger 5u or wider; the mid-code
+* carry step is then 1.02 to 1.22 LSB over the corners (gm). The segments of 4 units and more are built as halves a
 * and b, placed mirrored about the centre of the drawn cell for a common
 * centroid of the three paths; the 2-unit and 1-unit segments are too small to
 * halve and sit at the centre.

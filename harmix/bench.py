@@ -27,7 +27,7 @@ LO_MEASURE = 40e-9
 MAX_STEP = 20e-12
 
 # coarse code near channel 37 for each process, where the search starts
-START_CODE = {"ss": 4, "tt": 1, "ff": 0}
+START_CODE = {"ss": 5, "tt": 1, "ff": 0}
 
 # lines of an ngspice log that void a run
 FAILURE = re.compile(r"^\s*(error|fatal)\b|\berror:|timestep too small|singular matrix|"

@@ -1,6 +1,8 @@
 # ----------------------------------------------------------------------------
-# coverage.py    LO band coverage by coarse-code intervals
+# coverage.py    LO band coverage by coarse codes, and run settling
 # ----------------------------------------------------------------------------
+
+import numpy as np
 
 from .measure import MeasurementError
 
@@ -65,3 +67,20 @@ def band_codes(tops, bottoms, band, codes=range(16)):
             raise MeasurementError(f"the band above {tops[last]:.2f} MHz is open and code {last + 1} "
                                    "was not shown to leave a gap")
     return [(code, bottoms[code], tops[code]) for code in both]
+
+
+# settling of a run
+
+def settle_drift(crossings, min_crossings=9):
+    """Relative fall of frequency between the two halves of a run of rising
+    crossings, from a quadratic fit of crossing time against count: positive
+    while a ring slows as it settles. The fit reads through the crossings'
+    own timing noise, which two half-window averages would not."""
+    crossings = np.asarray(crossings, dtype=float)
+    if len(crossings) < min_crossings:
+        raise MeasurementError(f"{len(crossings)} crossings, {min_crossings} needed for the settling")
+    count = np.arange(len(crossings)) - (len(crossings) - 1) / 2
+    curvature, period, _ = np.polyfit(count, crossings, 2)
+    if period <= 0:
+        raise MeasurementError("crossings do not advance in time")
+    return curvature * (len(crossings) - 1) / period

@@ -2,9 +2,10 @@
 # test_coverage.py    LO band coverage and code overlaps
 # ----------------------------------------------------------------------------
 
+import numpy as np
 import pytest
 
-from harmix.coverage import band_codes, overlaps, uncovered
+from harmix.coverage import band_codes, overlaps, settle_drift, uncovered
 from harmix.measure import MeasurementError
 
 BAND = (798.0, 826.0)
@@ -96,3 +97,38 @@ def test_frequency_out_of_order_fails(tops, bottoms, message):
 def test_nothing_at_both_ends_fails():
     with pytest.raises(MeasurementError, match="both control ends"):
         band_codes({0: 708.0}, {3: 838.0}, BAND)
+
+
+# settling of a run
+
+PERIOD = 1.25e-9
+
+
+def crossings_with_period_step(step, count=17):
+    periods = PERIOD + step * (np.arange(count - 1) - (count - 2) / 2)
+    return 40e-9 + np.concatenate([[0.0], np.cumsum(periods)])
+
+
+def test_steady_ring_has_no_drift():
+    assert abs(settle_drift(crossings_with_period_step(0.0))) < 1e-12
+
+
+def test_slowing_ring_reads_its_drift():
+    # the period grows 0.01 % a period: the halves' centres are 8 periods apart
+    drift = settle_drift(crossings_with_period_step(1e-4 * PERIOD))
+    assert drift == pytest.approx(8e-4, rel=0.02)
+
+
+def test_speeding_ring_reads_negative():
+    assert settle_drift(crossings_with_period_step(-1e-4 * PERIOD)) == pytest.approx(-8e-4, rel=0.02)
+
+
+def test_timing_noise_reads_small():
+    rng = np.random.default_rng(5)
+    noisy = crossings_with_period_step(0.0) + rng.normal(0, 0.2e-12, 17)
+    assert abs(settle_drift(noisy)) < 1e-4
+
+
+def test_too_few_crossings_fail():
+    with pytest.raises(MeasurementError, match="8 crossings"):
+        settle_drift(crossings_with_period_step(0.0, count=8))

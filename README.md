@@ -26,9 +26,12 @@ the LO fundamental is rejected.
 ## Results
 
 The table is `spec/table.md` of `signoff run signoff/harmix.toml`, run whole by
-`.ci/run` in a clean clone of commit 0a7e639 on 2026-12-20 (verdict SIGNOFF OPEN).
-Every figure is from the schematic: no block is drawn yet. Rows marked not
-measured belong to parts not built yet; they and the missed rows stand in
+`.ci/run` in a clean clone of commit 0a7e639 on 2026-12-20 (verdict SIGNOFF
+OPEN), the first cut, from the schematic. This release draws the quads and Gm
+as one cell and runs every whole-circuit bench on its extraction; its figures,
+from single-bench runs named beside them, are in `doc/datasheet.md` (section
+5), and no whole run of it is recorded here yet. Rows marked not measured
+belong to parts not built yet; they and the missed rows stand in
 `signoff/pending` with their reasons.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |

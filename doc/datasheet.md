@@ -95,17 +95,42 @@ a CW tone at f_LO + 5 MHz, -22 dBm at the port.
 
 ## 5. Performance
 
-All figures in this section are from the schematic: no block is drawn yet, so
-none comes from an extracted layout, and the model is not built yet, so none
-comes from it. The sign-off table of the same run is in `README.md`.
+The table below gives the figures of this release from single-bench runs
+(`signoff sim`, one bench at one corner) on the drawn cell's extraction, each
+run named beside the table; the model is not built yet, so no figure comes
+from it. A whole clean-clone CI run of this release is not recorded here yet.
 
-They are the figures of the clean-clone CI run of commit 0a7e639 (`signoff run
-signoff/harmix.toml`, whole), schematic, one value a corner; a dash marks a
-corner that the row does not name. `lo_range` met at both temperatures of
-every corner. The carry step's spread (`gm_carry`) was 0.155 LSB sigma over
-40 draws at tt, the comparator's offset (`comp_offset`) 1.36 mV sigma over 20
-draws at tt (missed), and the core's settling (`core_startup`) at most
-8.22 us, after a 15 us ramp at ss_cold.
+| figure | unit | limit | tt | ss_cold | ff_hot | run |
+|---|---|---|---|---|---|---|
+| conversion gain, 50 ohm port to IF (`cg`) | dB | ≥ 20 | 24.3 | 26.3 | 23.1 | `chain`, extracted |
+| rejection of a blocker at f_LO + 5 MHz, mid trim (`fund_rej`) | dB | ≥ 35 | 64.0 | 65.8 | 62.7 | `chain`, extracted |
+| IF at which the chain measured | MHz | | 5.51 | | 5.79 | `chain`, extracted |
+| gain change at -32 dBm (`compression`) | dB | ≤ 1 | — | 0.016 | — | `compress`, extracted |
+| supply power, whole circuit (`power`) | mW | ≤ 4.5 | 3.41 | — | — | `top`, extracted |
+| right decisions, 4-LSB steps (`function`) |  | ≥ 3 | 3 | | | `top`, extracted |
+| TIA loop phase margin (`tia_pm`) | deg | ≥ 45 | 89.8 | 93.3 | 93.4 | `tia_stb`, extracted core as source |
+| TIA common-mode loop phase margin (`tia_cm_pm`) | deg | ≥ 45 | 82.3 | 95.5 | 74.2 | `tia_stb` |
+| TIA loss at 5 MHz, core as source (`tia_gain`) | dB | ≤ 2.5 | 1.06 | 1.17 | 1.22 | `tia_stb` |
+| settling after a supply ramp (`startup`) | us | ≤ 10 | 3.42 | 2.73 | | `startup` |
+| LO phase spacing at the quads, sigma of 40 (`lo_phase`) | deg | ≤ 2 | 0.85 | 0.94 | 0.96 | `lo_phase`, schematic LO |
+| Gm a side at 5 MHz (`gm_5mhz`) | mS | ≥ 2 | 2.28 | 2.49 | 2.10 | `gm`, extracted |
+| Gm common-mode loop phase margin (`gm_cm_pm`) | deg | ≥ 45 | 74.7 | 84.8 | 69.1 | `gm`, extracted |
+| mid-code carry step, nominal (`gm_carry_nominal`) | LSB | 0.75 to 1.25 | 1.11 | 1.22 | 1.02 | `gm`, extracted |
+| LO lines of the drawn cell, largest difference (`lo_lines`) | fF | ≤ 2 | 0.49 | 0.49 | 0.49 | `lines`, extracted |
+| DSB noise figure, estimate from .noise (`nf`, stretch) | dB | ≤ 18 | 19.5 (missed) | | | `noise`, extracted |
+
+Blank cells were not run in single-bench runs; `lo_range` met at both
+temperatures of every corner (`lo_range`, 6.4 CPU-min in all). The IF lands
+above 5 MHz because the LO keeps drifting after the short in-circuit run that
+places the tones (`doc/design_review.rst`, CR-6 of the plan's review). The
+noise figure is an estimate from `.noise` with the LO held in one state,
+referred to the source through the measured pin divider and an ideal LO's
+third-harmonic conversion (2/pi of the static gain), which is about 2.6 dB
+above the chain's measured conversion, so the estimate reads low by up to that
+much; the gate-bias poly resistors make 4 % of the output noise.
+
+The first cut's figures, from the schematic in the clean-clone CI run of commit
+0a7e639, are kept below for comparison.
 
 | figure | unit | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -113,34 +138,26 @@ draws at tt (missed), and the core's settling (`core_startup`) at most
 | rejection of a blocker at f_LO + 5 MHz, mid trim (`fund_rej`) | dB | ≥ 35 | 74.3 | 81.3 | 80.8 |
 | gain change at -32 dBm (`compression`) | dB | ≤ 1 | — | 0.23 | — |
 | supply power, whole circuit (`power`) | mW | ≤ 4.5 | 2.87 | — | — |
-| right decisions, 4-LSB steps (`function`) |  | ≥ 3 | 3 | 3 | 3 |
-| right decisions, 1-LSB steps (`function_lsb`) |  | ≥ 3 | 3 | — | — |
-| TIA loop phase margin (`tia_pm`) | deg | ≥ 45 | 108 | 115 | 107 |
-| TIA common-mode loop phase margin (`tia_cm_pm`) | deg | ≥ 45 | 61.8 | 72.2 | 53.3 |
-| settling after a supply ramp (`startup`) | us | ≤ 10 | 1.8 | 2.25 | 1.55 |
-| Gm a side at 5 MHz (`gm_5mhz`) | mS | ≥ 2 | 2.25 | 2.42 | 2.09 |
-| Gm common-mode loop phase margin (`gm_cm_pm`) | deg | ≥ 45 | 92.6 | 97.2 | 91.5 |
 | TIA loss at 5 MHz, core as source (`tia_gain`) | dB | ≤ 2.5 | 4.12 (missed) | 4.31 (missed) | 4.44 (missed) |
-| held change, 10 % at 7 mV (`detect_step`) | mV | ≥ 1.5 | 2.62 | 2.71 | 2.32 |
-| droop of a held reading over 4 us (`detect_droop`) | mV | ≤ 0.3 | 0.126 | 0.0153 | 0.30005 (missed) |
-| reading change after a 20 mV DC step (`detect_dc_step`) | mV | ≤ 1.5 | 0.319 | 4.75 (missed) | 2.37 (missed) |
-| part of 798 to 826 MHz not reached, -40 and 85 C (`lo_range`) | MHz | 0 | 0 | 0 | 0 |
 
 ![LO frequency against coarse code](lo_range.png)
 
 LO frequency at vctrl 0 and vdd for each coarse code, tt at -40 and 85 C
-(`lo_range`, same run, schematic). Drawn by `doc/plots.py`.
+(`lo_range`, first cut, clean-clone CI run of 0a7e639, schematic); the ring
+of this release runs faster per code at twice the current. Drawn by
+`doc/plots.py`, which needs a `lo_range` run with `--at sweep=1`.
 
 ![supply currents after a 1 us ramp](startup.png)
 
 Block supply currents after a 1 us ramp at ss_cold, ring held off (`startup`,
-same run, schematic); the TIA is the last to settle, 2.25 us after the ramp.
+first cut, clean-clone CI run of 0a7e639, schematic); the TIA is the last to settle, 2.25 us after the ramp.
 Drawn by `doc/plots.py`.
 
 ![IF and decisions under the start-up tone](top.png)
 
 Differential IF through the four readings of the 4-LSB sequence at tt, with
-the sequencer's outputs (`top`, same run, schematic): trims (24,16), (20,16),
+the sequencer's outputs (`top`, first cut, clean-clone CI run of 0a7e639,
+schematic): trims (24,16), (20,16),
 (16,16), (16,20), decisions better, better, worse. valid and better rise
 together at the first decision. Drawn by `doc/plots.py`.
 
@@ -199,8 +216,11 @@ Each bench lies under `benches/` and is registered in `signoff/harmix.toml`;
 | `chain` | command | LO tuned to 799 MHz by code search and false position on vctrl, the LO measured in the whole circuit, then conversion gain and fundamental rejection from two tone runs |
 | `compress` | command | gain at -32 dBm against the small-signal gain, ss_cold |
 | `top`, `top_lsb` | command | whole circuit with the sequencer in d_cosim: four readings on trim steps under the start-up tone, three decisions, supply power |
-| `startup` | deck + post | block currents and the ring after 1 us and 50 us supply ramps |
-| `lo_range` | deck + post | frequency of every coarse code at vctrl 0 and vdd, at -40 and 85 C |
+| `startup` | command | the ring alone with its load after a 1 us ramp, then the block currents after 1 us and 50 us ramps with the ring held off |
+| `lo_range` | deck + post | frequency of the coarse codes that cover 798 to 826 MHz, and their neighbours while an edge of the band is open, at vctrl 0 and vdd, at -40 and 85 C |
+| `lo_phase` | deck + post | spacing of the LO phases at the quads' gates, from the fundamental of each differential drive, 40 draws |
+| `noise` | deck | DSB noise figure estimate from `.noise` with the LO held in one state |
+| `lines` (`signoff/core.toml`) | deck | capacitance of the drawn cell's six LO and six IF lines at 800 MHz |
 | `tia_stb` | deck | differential and common-mode loop margins with the core as the source; transimpedance loss at 5 MHz |
 | `core_startup` | deck | core and common-mode currents after ramps of 1 to 20 us |
 | `gm` | deck | Gm transconductance at 5 MHz, its common-mode loop's margin, the carry step under mismatch |
@@ -212,34 +232,62 @@ its operating point (`harmix/margins.py`).
 
 ### 7.1 CPU time
 
-Command benches print their CPU time (`cpu_min`, the ngspice child processes)
-and the rate of their longest whole-circuit run (`rate_ns_per_cpu_min`); for
-decks the table gives the wall time from each run folder's first to last file,
-one ngspice thread a run on a loaded 8-core machine, close to its CPU time. All
-from the clean-clone CI run of commit 0a7e639.
+The whole-circuit benches now run on the drawn cell's extraction (350
+transistors and 1,460 capacitors), which costs about 1.6 times the schematic's
+CPU (`doc/notes/ci-extraction-cost.md`). The table gives the CPU of single-bench
+runs of this release on the extraction, against the first cut's clean-clone CI
+run of 0a7e639 on the schematic.
 
-| bench | runs | plan (CPU-min) | measured (min) | rate (simulated ns per CPU-min) |
-|---|---|---|---|---|
-| chain | 3 corners, 10 to 12 simulations each | 36 | 87.6 CPU (27.7 to 30.4 a corner) | 59 to 66 |
-| compress | ss_cold | 12 | 26.6 CPU | 67 |
-| top | 3 corners | 30 | 112.3 CPU (36.1 to 39.4 a corner) | 56 to 60 |
-| top_lsb | tt | 10 | 36.1 CPU | 61 |
-| lo_range | 3 corners × 2 temperatures | 12 | 58.6 wall | |
-| startup | 3 corners | 6 | 65.8 wall | |
-| detect | 3 corners | | 20.2 wall | |
-| comp_offset | 20 draws at tt | | 20.7 wall | |
-| tia_stb, gm, core_startup | 3, 43 and 15 runs | 3 | 8.3 wall | |
-| total | | 109 of the plan's 240 for these benches | about 436 | |
+| bench | runs | first cut (min) | this release (CPU-min) |
+|---|---|---|---|
+| chain | 3 corners | 87.6 CPU | 25.6 at tt, 22.8 at ss_cold, 22.9 at ff_hot |
+| compress | ss_cold | 26.6 CPU | 24.0 |
+| top | 3 corners | 112.3 CPU | 41.0 at tt |
+| top_lsb | tt | 36.1 CPU | about 41 (same run length as top) |
+| lo_range | 3 corners × 2 temperatures | 58.6 wall | 6.4 in all |
+| lo_phase | 40 draws × 3 corners | | 30.0 in all |
+| startup | 3 corners | 65.8 wall | 6.8 to 7.9 a corner |
+| tia_stb | 3 corners | | about 13 in all (five copies of the core) |
 
-The plan assumed about 5 CPU-min per simulated microsecond of the whole chain
-(200 ns per CPU-min); the measured rate is 56 to 67 ns per CPU-min, about 3.3
-times slower, with KLU, a 20 ps largest step and only the measured nodes saved
-(DR-8). The whole CI took 3554 s (59 min) wall against an aim of 30 min, and a second
-clean-clone run, of commit 2d62cd3 on a machine with nothing else running,
-gave the same figures in 2682 s (45 min); the
-three top runs and the three chain runs, 36 to 40 and 28 to 31 min each, set
-it. Shorter settling before the tone windows and fewer LO tuning runs are the
-next steps; this stands in `signoff/pending` as `ci_time`.
+The cuts made: the tone runs settle 0.3 us instead of 0.6 us (the IF amplitude
+is within 0.3 % of its final value after 0.2 us), `top` starts its readings
+0.2 us sooner, the LO tuning stops within 0.3 MHz of channel 37, the start-up
+ring run holds only the ring and its load, and `lo_range` runs only the codes
+that cover the band. A 40 ps largest step was tried in `top` and dropped: it
+moved the simulated LO by 0.3 % (`doc/notes/top-step-lo-shift.md`). With the
+locked rows at their corners and 40 draws of `comp_offset` and `lo_phase`, CI
+is estimated at 400 to 460 CPU-min against 300; this stands in
+`signoff/pending` as `ci_time`, and `.ci/run` prints the wall and CPU time of
+each run.
+
+### 7.2 Crossings
+
+`make crossings` runs each block's shortest bench and the chain at four
+crossing corners of `crossings/crossings.toml`: ss_cold_hv (ss, 1.98 V,
+-40 C, high res and cap), ff_hot_lv (ff, 1.62 V, 85 C, low res and cap),
+ss_rc_low (ss, 1.62 V, -40 C, low res and cap) and ff_rc_high (ff, 1.98 V,
+85 C, high res and cap). It was run once, at commit cbf2d21, on a machine
+loaded with other runs, and stopped before it ended; every result it gave is
+below, with the runs that did not give one.
+
+| crossing | bench | result |
+|---|---|---|
+| ss_cold_hv | gm | `gm_5mhz` 2.66 mS, `gm_cm_pm` 78.1 deg, `gm_carry_nominal` 1.21 LSB: met |
+| ss_cold_hv | core_startup | 2.07 us, ramps of 1 to 20 us: met |
+| ss_cold_hv | tia_stb | `tia_pm` 95.7 deg, `tia_cm_pm` 94.8 deg, `tia_gain` 1.22 dB: met |
+| ss_cold_hv | lo_range | 0 MHz uncovered at -40 and 85 C: met |
+| ss_cold_hv | detect | `detect_dc_step` 1.55 mV: **missed** (limit 1.5); step 3.09 mV, droop 0.036 mV, A/B 0.20 mV, 6 decisions: met |
+| ss_cold_hv | chain | not measured: did not end within its 40 minutes |
+| ff_hot_lv | gm | `gm_5mhz` 2.01 mS, `gm_cm_pm` 72.4 deg, `gm_carry_nominal` 1.03 LSB: met |
+| ff_hot_lv | tia_stb, detect | not measured: did not end within 30 minutes |
+| ff_hot_lv | core_startup, lo_range, chain | not run |
+| ss_rc_low, ff_rc_high | all six | not run |
+
+A separate run of `chain` at ss, 1.62 V, 85 C on the extraction gave `cg`
+24.0 dB, and of `tia_stb` there `tia_gain` 1.57 dB; `gm` on the schematic at
+the four crossings gave carry steps up to 1.215 LSB (ss_rc_low). The
+detector's DC step at ss_cold_hv stands in `signoff/pending` with the crossings
+not run.
 
 ## 8. Open items
 
@@ -248,12 +296,10 @@ with its reason and best figure; CI prints it. In short, at this release:
 
 - not built yet: the phasor model (`model_cg`, `trim`, the stretch row
   `h5_rej`), the calibration logic with its start input, bench, reset test and
-  OpenROAD flow, the drawn core, the noise bench (stretch row `nf`) and the
-  four planted faults;
-- missed, not yet attempted: the TIA's transimpedance loss at 5 MHz with the
-  core as its source (`tia_gain`), the comparator's offset under mismatch
-  (`comp_offset`), the droop of a held reading at ff_hot (`detect_droop`) and
-  the rectifier's response to a DC step at ss_cold and ff_hot
-  (`detect_dc_step`);
-- at risk: the ring's phase spread of 2 to 4 degrees (sigma), seen in the
-  ring's own runs, against the trim row (`doc/design_review.rst`, R-4).
+  OpenROAD flow, and the planted faults in the model and the logic;
+- CI time over its 300 CPU-min budget (`ci_time`) and the crossings not run
+  to the end (`crossings`);
+- the comparator's offset under mismatch and the rectifier's DC-step and droop
+  rows, where `signoff/pending` holds their state;
+- the drawn cell's header and footer margins, which the extraction no longer
+  lets a bench print (`doc/design_review.rst`, LR-5).

@@ -8,17 +8,19 @@ A first arrangement with long fingers and weights set by W cut the count to
 about 400, but the `gm` bench at tt then gave a mid-code carry step (16 to 15)
 of 1.51 LSB, against 1.00 LSB with unit fingers.
 
-**Cause.** The kit's transistor models are binned by finger width, with the
-widest bin from 7 um. At equal Vgs in weak inversion, the current per um of a
-2.5 um nfet finger is 0.77 of a 105 um one, of a 5 um finger 0.91, and of 7.5
-um and wider fingers 0.98 to 1.00. The halves of the small segments (2.5 um
-inverters, 0.75 um footers, 4 um headers) fell in the narrow bins, so the
-binary weights drawn by W were no longer binary.
+**Cause.** A narrow finger carries less current per um than a wide one at the
+same bias. At equal Vgs in weak inversion (kit models, tt), the current per um
+of a 2.5 um nfet finger is 0.77 of a 105 um one, of a 5 um finger 0.91, and of
+7.5 um and wider fingers 0.98 to 1.00. The halves of the small segments (2.5
+um inverters, 0.75 um footers, 4 um headers) were narrow, so the binary
+weights drawn by W were no longer binary.
 
 **Fix.** The segment current is set by the header and the footer, so those
 are what must stay in the widest bin. The footer unit became 7.5u/1.5u (it was
 1.5u/1.5u, with the master in `core.spice` to match), every header finger is
 8 um or wider, and the 1-unit and 2-unit segments are not halved. The carry
-step is 1.11 LSB (`gm`, tt, schematic). The n inverters are 0.26 um long,
+step is 1.11 LSB at tt, 1.22 at ss_cold and 1.02 at ff_hot (`gm`, extracted),
+against 1.00, 1.07 and 0.95 with unit fingers: the narrow inverter fingers of
+the 1-unit and 2-unit segments still leave about 0.1 to 0.15 LSB. The n inverters are 0.26 um long,
 not 0.25 um, because the kit's generator staggers the gate contacts of a
 multi-finger nfet shorter than 0.26 um. The drawn cell has 350 devices.
