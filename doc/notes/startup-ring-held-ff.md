@@ -12,5 +12,6 @@ with it: either the ring is not held at rest by en low at ff_hot, or it holds
 the simulator to very short steps there.
 
 **Fix.** None yet; `harmix:spec:startup` stands in `signoff/pending` with this
-case. The ring run of the same bench, with en following the supply, starts
-and settles at ff_hot as at the other corners.
+case. The ring run of the same bench, with en following the supply, ended at
+ff_hot in 7 minutes; its settling was not read, since the bench reads both
+runs together.
