@@ -293,18 +293,20 @@ it; figures are from the schematic unless marked extracted.
      - The comparator's offset after auto-zero is 1.36 mV sigma over 20
        draws at tt, while a 10 % change at 7 mV moves a held reading by only
        2.3 mV, so about one such decision in twenty is wrong.
-     - Not closed at this release: ``comp_offset`` runs 40 draws, and the
-       comparator was reworked; its figure and state stand in
-       ``signoff/pending``.
-     - ``comp_offset`` (40 draws at tt); ``detect_decisions``; ``function``.
+     - The comparator was reworked (``circuits/comp.spice``) and
+       ``comp_offset`` runs 40 draws.
+     - ``comp_offset``: 0.097 mV sigma over 40 draws at tt in the
+       clean-clone run of cbf2d21; ``detect_decisions`` 6 of 6 at every
+       corner.
    * - CR-4
      - medium
      - A 20 mV DC step from a trim change moves a 7 mV reading by 4.75 mV at
        ss_cold and 2.37 mV at ff_hot (limit 1.5); a held reading droops
        0.30005 mV over 4 us at ff_hot (limit 0.3).
-     - Not closed at this release; the figures stand in
-       ``signoff/pending``. At the ss_cold_hv crossing the DC step reads
-       1.55 mV and the droop 0.036 mV (``doc/datasheet.md``, 7.2).
+     - Droop closed: 0.080, 0.053 and 0.191 mV at tt, ss_cold and ff_hot
+       in the clean-clone run of cbf2d21. The DC step is not closed: 1.89,
+       1.24 and 3.18 mV there, 1.55 mV at the ss_cold_hv crossing; it
+       stands in ``signoff/pending``.
      - ``detect_dc_step`` and ``detect_droop`` at every corner.
    * - CR-5
      - medium

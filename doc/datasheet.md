@@ -299,7 +299,9 @@ with its reason and best figure; CI prints it. In short, at this release:
   OpenROAD flow, and the planted faults in the model and the logic;
 - CI time over its 300 CPU-min budget (`ci_time`) and the crossings not run
   to the end (`crossings`);
-- the comparator's offset under mismatch and the rectifier's DC-step and droop
-  rows, where `signoff/pending` holds their state;
+- the rectifier's reading after a 20 mV DC step (`detect_dc_step`), 1.24 to
+  3.18 mV against 1.5 mV;
+- the start-up block run at ff_hot, which stalls with the redesigned ring
+  held off (`startup`, `doc/notes/startup-ring-held-ff.md`);
 - the drawn cell's header and footer margins, which the extraction no longer
   lets a bench print (`doc/design_review.rst`, LR-5).
