@@ -21,11 +21,12 @@ cclk   clk  0 5f
 * moves by half the previous step toward the trip point: down if q is high,
 * up if it is low. The first two readings only settle the storage nodes from
 * the operating point, and their decisions are not used. The first step is
-* 4 mV, so the search covers +-8 mV and ends near 4 uV.
+* 1 mV, so the search covers +-2 mV (20 times the offset's sigma) and ends
+* near 4 uV; an offset beyond the range reads as 2 mV and fails the row.
 vwin   win  0 pulse(0 1 385n 100p 100p 14.8n 400n)
-vstp   stp  0 pwl(0 0 0.8u 0 0.8001u 160n 1.2u 160n 1.2001u 80n 1.6u 80n 1.6001u 40n 2u 40n 2.0001u 20n
-+ 2.4u 20n 2.4001u 10n 2.8u 10n 2.8001u 5n 3.2u 5n 3.2001u 2.5n 3.6u 2.5n 3.6001u 1.25n 4u 1.25n
-+ 4.0001u 0.625n 4.4u 0.625n 4.4001u 0.3125n 4.8u 0.3125n 4.8001u 0.15625n 5.2u 0.15625n 5.2001u 0 6u 0)
+vstp   stp  0 pwl(0 0 0.8u 0 0.8001u 40n 1.2u 40n 1.2001u 20n 1.6u 20n 1.6001u 10n 2u 10n 2.0001u 5n
++ 2.4u 5n 2.4001u 2.5n 2.8u 2.5n 2.8001u 1.25n 3.2u 1.25n 3.2001u 0.625n 3.6u 0.625n 3.6001u 0.3125n
++ 4u 0.3125n 4.0001u 0.15625n 4.4u 0.15625n 4.4001u 0 5u 0)
 bslo   0 dmlo i = (v(qlo) > 0.5*{vdd} ? -1 : 1)*v(stp)*v(win)
 bshi   0 dmhi i = (v(qhi) > 0.5*{vdd} ? -1 : 1)*v(stp)*v(win)
 cdmlo  dmlo 0 0.6p
@@ -58,7 +59,9 @@ cqhi   qhi  0 5f
 .options reltol=1e-5
 
 .control
-tran 0.2n 5.2u
+* Steps of up to 1 ns between the clock edges: the offsets of two draws moved
+* by less than 1 uV against steps of up to 0.2 ns, at less than half the CPU.
+tran 1n 4.4u
 let n = length(time)
 let olo = 1e3*v(dmlo)[n-1]
 let ohi = 1e3*v(dmhi)[n-1]

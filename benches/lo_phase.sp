@@ -78,13 +78,14 @@ xbalun port rfp rfn balun
 rport port 0 50
 
 * the post measures from 80 ns, when the spacings have settled from the
-* start to within 0.05 deg (ff_hot, the slowest corner)
+* start to within 0.05 deg (ff_hot, the slowest corner), over the next 15 ns
+* (about 12 LO periods)
 .options klu
 .control
 set wr_singlescale
 set wr_vecnames
 save v(l1p) v(l1n) v(l2p) v(l2n) v(l3p) v(l3n) i(vlo)
-tran 10p 110n 0 20p
+tran 10p 95n 0 20p
 wrdata lophase v(l1p) v(l1n) v(l2p) v(l2n) v(l3p) v(l3n) i(vlo)
 .endc
 .end

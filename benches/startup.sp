@@ -63,7 +63,10 @@ xs3 itia sitia smooth
 xs4 irec sirec smooth
 xs5 ibia sibia smooth
 
-.options klu
+* Sparse 1.3, not KLU: with the ring held off at ff_hot, KLU's factors left
+* Newton at some 26 iterations a step and the run did not end in 40 minutes
+* (doc/notes/startup-ring-held-ff.md)
+.options sparse
 .control
 set wr_singlescale
 set wr_vecnames

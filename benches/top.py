@@ -21,10 +21,10 @@ SEQUENCES = {
     "top_lsb": [(18, 16), (17, 16), (16, 16), (16, 17)],
 }
 
-# The first integration starts 0.25 us after the tone: the TIA output's IF
-# amplitude is within 0.3 % of its final value 0.2 us after it (chain, tt).
-RELEASE = 0.16e-6
-
+# The first integration starts 0.15 us after the tone, as the tone runs of
+# chain and compress do (harmix/frontend.py, SETTLE): the TIA output's IF
+# amplitude is within 0.5 % of its final value 0.1 us after the tone starts.
+RELEASE = 0.06e-6
 
 
 def link_logic(bench):

@@ -170,9 +170,11 @@ wrdata lo_check.txt v(xdut.l1p) v(xdut.l1n)
 
 # one tone through the whole chain
 
-# The IF amplitude of a wanted tone at -50 dBm is within 0.3 % of its final
-# value 0.2 us after the tone starts (chain, tt), so 0.3 us is left to settle.
-SETTLE = 0.3e-6
+# The IF amplitude of a wanted tone at -50 dBm is within 0.5 % of its final
+# value 0.1 us after the tone starts, and moves by less than 0.2 % from window
+# to window after 0.125 us (chain on the extracted core at tt, ss_cold and
+# ff_hot), so 0.15 us is left to settle.
+SETTLE = 0.15e-6
 IF_NOMINAL = 5e6
 
 
