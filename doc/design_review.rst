@@ -304,18 +304,24 @@ it; figures are from the schematic unless marked extracted.
        ss_cold and 2.37 mV at ff_hot (limit 1.5); a held reading droops
        0.30005 mV over 4 us at ff_hot (limit 0.3).
      - Droop closed: 0.080, 0.053 and 0.191 mV at tt, ss_cold and ff_hot
-       in the clean-clone run of cbf2d21. The DC step is not closed: 1.89,
-       1.24 and 3.18 mV there, 1.55 mV at the ss_cold_hv crossing; it
-       stands in ``signoff/pending``.
+       in the clean-clone runs of cbf2d21 and b121d14. The DC step is not
+       closed after three recorded attempts (``doc/notes/rect-dc-step.md``):
+       the best figures stay 1.89, 1.24 and 3.18 mV, 1.55 mV at the
+       ss_cold_hv crossing; a higher coupling corner did not lower the
+       error, and the row stands in ``signoff/pending``.
      - ``detect_dc_step`` and ``detect_droop`` at every corner.
    * - CR-5
      - medium
      - CI took 373 CPU-min in a clean-clone run of the first cut, before
        the extraction, which costs about 1.6 times the schematic's CPU.
-     - Tone runs settle 0.3 us, ``top`` reads 0.2 us sooner, LO tuning
-       within 0.3 MHz, the ring alone in ``startup`` (22 to 7 CPU-min a
-       corner), ``lo_range`` on the band's codes only (59 to 6.4 CPU-min).
-       Still over 300 CPU-min (LR-1).
+     - Tone runs and ``top``'s first reading settle 0.15 us after the tone
+       (``chain`` 25.6 to 19.0 CPU-min at tt), LO tuning within 0.3 MHz,
+       the ring alone in ``startup`` (22 to 7 CPU-min a corner),
+       ``lo_range`` on the band's codes only (59 to 6.4 CPU-min), steps of
+       up to 1 ns in ``comp_offset`` (44 s a draw instead of 97 s). The
+       clean-clone CI run of b121d14 took 361.0 CPU-min and 56 min wall:
+       still over 300 CPU-min (LR-1); the four ``top`` and ``top_lsb`` runs
+       take 164 of them.
      - CPU time printed by ``.ci/run``; ``ci_time`` in ``signoff/pending``;
        ``doc/datasheet.md`` (7.1).
 
@@ -342,10 +348,11 @@ corners and crossings; no whole-circuit run was part of the review.
        schematic's (chain 25, top 41 CPU-min a corner at tt), so CI needs
        about 400 to 460 CPU-min against 300.
      - Not met: every row that needs a whole-circuit run is locked at its
-       corners, and no run was dropped. The cuts made (0.3 us tone settling,
-       readings 0.2 us sooner, a coarser LO tuning, the ring alone in the
-       start-up run, two LO runs a corner in ``lo_range``) are recorded in
-       ``doc/datasheet.md`` (7.1).
+       corners, and no run was dropped. The cuts made and the settings tried
+       and dropped (device bypass, looser tolerances, a 40 ps step, each of
+       which moved the simulated LO) are in
+       ``doc/notes/ci-extraction-cost.md``; CI of b121d14 took 361.0
+       CPU-min (``doc/datasheet.md``, 7.1).
      - CI time printed by ``.ci/run``; ``ci_time`` in ``signoff/pending``.
    * - LR-2
      - medium

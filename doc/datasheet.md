@@ -95,33 +95,50 @@ a CW tone at f_LO + 5 MHz, -22 dBm at the port.
 
 ## 5. Performance
 
-The table below gives the figures of this release from single-bench runs
-(`signoff sim`, one bench at one corner) on the drawn cell's extraction, each
-run named beside the table; the model is not built yet, so no figure comes
-from it. A whole clean-clone CI run of this release is not recorded here yet.
+The table below gives the figures of the clean-clone CI run of commit b121d14
+(`.ci/run`, empty HOME; SIGNOFF OPEN with only the rows of `signoff/pending`
+open). "extracted" marks a bench that simulates the drawn cell `mixgm` from
+its extraction, with the other blocks from their schematics; "schematic" marks
+a bench whose blocks are all schematics. The model is not built yet, so no
+figure comes from it. Mismatch rows are the sigma of 40 fixed-seed draws at
+tt; every other row is at its corner: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V,
+-40 C, high res and cap) and ff_hot (ff, 1.98 V, 85 C, low res and cap).
 
-| figure | unit | limit | tt | ss_cold | ff_hot | run |
+| figure | unit | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|---|
-| conversion gain, 50 ohm port to IF (`cg`) | dB | ≥ 20 | 24.3 | 26.3 | 23.1 | `chain`, extracted |
-| rejection of a blocker at f_LO + 5 MHz, mid trim (`fund_rej`) | dB | ≥ 35 | 64.0 | 65.8 | 62.7 | `chain`, extracted |
-| IF at which the chain measured | MHz | | 5.51 | | 5.79 | `chain`, extracted |
-| gain change at -32 dBm (`compression`) | dB | ≤ 1 | — | 0.016 | — | `compress`, extracted |
-| supply power, whole circuit (`power`) | mW | ≤ 4.5 | 3.41 | — | — | `top`, extracted |
-| right decisions, 4-LSB steps (`function`) |  | ≥ 3 | 3 | | | `top`, extracted |
-| TIA loop phase margin (`tia_pm`) | deg | ≥ 45 | 89.8 | 93.3 | 93.4 | `tia_stb`, extracted core as source |
-| TIA common-mode loop phase margin (`tia_cm_pm`) | deg | ≥ 45 | 82.3 | 95.5 | 74.2 | `tia_stb` |
-| TIA loss at 5 MHz, core as source (`tia_gain`) | dB | ≤ 2.5 | 1.06 | 1.17 | 1.22 | `tia_stb` |
-| settling after a supply ramp (`startup`) | us | ≤ 10 | 3.42 | 2.73 | | `startup` |
-| LO phase spacing at the quads, sigma of 40 (`lo_phase`) | deg | ≤ 2 | 0.85 | 0.94 | 0.96 | `lo_phase`, schematic LO |
+| conversion gain, 50 ohm port to IF (`cg`) | dB | ≥ 20 | 24.96 | 26.28 | 22.94 | `chain`, extracted |
+| rejection of a blocker at f_LO + 5 MHz, mid trim (`fund_rej`) | dB | ≥ 35 | 65.1 | 61.0 | 62.7 | `chain`, extracted |
+| IF at which the chain measured | MHz | | 5.61 | 5.20 | 6.35 | `chain`, extracted |
+| gain change at -32 dBm (`compression`) | dB | ≤ 1 | — | 0.082 | — | `compress`, extracted |
+| supply power, whole circuit (`power`) | mW | ≤ 4.5 | 3.97 | (3.13) | (5.40) | `top`, extracted |
+| right decisions, 4-LSB steps (`function`) | | ≥ 3 | 3 | 3 | 3 | `top`, extracted |
+| right decisions, 1-LSB steps (`function_lsb`) | | ≥ 3 | 3 | — | — | `top_lsb`, extracted |
+| TIA loop phase margin (`tia_pm`) | deg | ≥ 45 | 89.8 | 93.4 | 93.6 | `tia_stb`, extracted core as source |
+| TIA common-mode loop phase margin (`tia_cm_pm`) | deg | ≥ 45 | 82.3 | 95.5 | 74.2 | `tia_stb`, extracted |
+| TIA loss at 5 MHz, core as source (`tia_gain`) | dB | ≤ 2.5 | 1.06 | 1.17 | 1.23 | `tia_stb`, extracted |
+| settling after a supply ramp (`startup`) | us | ≤ 10 | 3.42 | 2.73 | 2.83 | `startup`, extracted |
+| core settling after ramps of 1 to 20 us (`core_startup`) | us | ≤ 10 | | 7.22 (worst, 15 us ramp) | | `core_startup`, extracted |
+| LO range uncovered, -40 and 85 C (`lo_range`) | MHz | 0 | 0 | 0 | 0 | `lo_range`, schematic |
+| LO phase spacing at the quads, sigma of 40 (`lo_phase`) | deg | ≤ 2 | 0.85 | | | `lo_phase`, schematic |
 | Gm a side at 5 MHz (`gm_5mhz`) | mS | ≥ 2 | 2.28 | 2.49 | 2.10 | `gm`, extracted |
-| Gm common-mode loop phase margin (`gm_cm_pm`) | deg | ≥ 45 | 74.7 | 84.8 | 69.1 | `gm`, extracted |
+| Gm common-mode loop phase margin (`gm_cm_pm`) | deg | ≥ 45 | 74.8 | 84.8 | 69.1 | `gm`, extracted |
 | mid-code carry step, nominal (`gm_carry_nominal`) | LSB | 0.75 to 1.25 | 1.11 | 1.22 | 1.02 | `gm`, extracted |
-| LO lines of the drawn cell, largest difference (`lo_lines`) | fF | ≤ 2 | 0.49 | 0.49 | 0.49 | `lines`, extracted |
-| DSB noise figure, estimate from .noise (`nf`, stretch) | dB | ≤ 18 | 19.5 (missed) | | | `noise`, extracted |
+| carry step spread, sigma of 40 (`gm_carry`) | LSB | ≤ 0.25 | 0.127 | | | `gm`, extracted |
+| comparator offset after auto-zero, sigma of 40 (`comp_offset`) | mV | ≤ 0.3 | 0.097 | | | `comp_offset`, schematic |
+| held-reading change, 10 % at 7 mV (`detect_step`) | mV | ≥ 1.5 | 2.70 | 2.83 | 2.21 | `detect`, schematic |
+| held-reading change, 10 % at 30 mV (`detect_step_large`) | mV | ≥ 1.5 | 15.7 | 10.3 | 20.4 | `detect`, schematic |
+| right decisions on known amplitudes (`detect_decisions`) | | ≥ 6 | 6 | 6 | 6 | `detect`, schematic |
+| droop of a held reading over 4 us (`detect_droop`) | mV | ≤ 0.3 | 0.080 | 0.053 | 0.191 | `detect`, schematic |
+| hold caps A against B (`detect_ab`) | mV | ≤ 0.3 | 0.040 | 0.015 | 0.107 | `detect`, schematic |
+| reading change after a 20 mV DC step (`detect_dc_step`) | mV | ≤ 1.5 | 1.89 (missed) | 1.24 | 3.18 (missed) | `detect`, schematic |
+| LO lines of the drawn cell, largest difference (`lo_lines`) | fF | ≤ 2 | 0.49 | 0.49 | 0.49 | `lines` (`signoff/core.toml`), extracted |
+| DSB noise figure, estimate from .noise (`nf`, stretch) | dB | ≤ 18 | 19.5 (missed) | 17.4 | 21.4 (missed) | `noise`, extracted |
 
-Blank cells were not run in single-bench runs; `lo_range` met at both
-temperatures of every corner (`lo_range`, 6.4 CPU-min in all). The IF lands
-above 5 MHz because the LO keeps drifting after the short in-circuit run that
+Blank cells are corners at which the row is not run: the mismatch rows are
+drawn at tt, `compression` and `function_lsb` are stated at one corner, and power
+is bounded at tt alone (the figures in brackets are printed, not bounded).
+`core_startup` gives its worst over the corners and ramps. The IF lands above
+5 MHz because the LO keeps drifting after the short in-circuit run that
 places the tones (`doc/design_review.rst`, CR-6 of the plan's review). The
 noise figure is an estimate from `.noise` with the LO held in one state,
 referred to the source through the measured pin divider and an ideal LO's
@@ -169,7 +186,7 @@ together at the first decision. Drawn by `doc/plots.py`.
 | mixer quad | `circuits/mixer_quad.spice` | NMOS switches W 5 um in two fingers, Ron about 90 ohm at full gate drive; W 10 um loaded the 400 ohm pins to about 30 ohm (`doc/notes/mixer-pin-loading.md`) | none |
 | Gm | `circuits/gm_trim.spice` | inverter pair in weak inversion (gm/Id near 24 n, 17 p), shared header and footer, 84 units main plus binary trim segments of 1 to 16 units; gain (84 + code)/100; a unit is a 8u/2u header, 5u inverters (L 0.35 p, 0.26 n) and a 7.5u/1.5u footer, weights set by W in fingers of 7.5 um or wider for the headers and footers | about 1 uA a unit, 100 units a path |
 | core | `circuits/core.spice` | the drawn cell `mixgm` (`circuits/mixgm.spice`: three quads and three Gm), Cac 4 pF with 1.3 Mohm gate bias, trip-point replica for vcm, pfet-input common-mode loop on a 2 × 3 pF integrator, power-up precharge of the Gm gates | bias 5 uA in |
-| TIA | `circuits/tia.spice` | two-stage Miller amplifier, W 360 um input pair at 40 uA a side in weak inversion, Cc 0.66 pF, R_F 20 kohm and C_F 0.3 pF, CMFB pair W 60 with 9 kohm degeneration, start-up sinks | bias 5 uA in |
+| TIA | `circuits/tia.spice` | two-stage Miller amplifier, W 360 um input pair at 40 uA a side in weak inversion, Cc 0.52 pF, R_F 20 kohm and C_F 0.3 pF, CMFB pair W 60 with 9 kohm degeneration, start-up sinks | bias 5 uA in |
 | rectifier | `circuits/rect.spice` | 0.6 pF and 130 kohm coupling (2 MHz corner), weak-inversion pair with commutator and mirror, integrator with dump, follower and two hold caps A and B with half-size dummies | bias 5 uA in |
 | comparator | `circuits/comp.spice` | pfet preamp with its offset stored on az, input selector with a charge-returning mirror copy, second stage, StrongARM and SR latch | bias 5 uA in |
 | bias | `circuits/bias.spice` | beta multiplier of a standard and a low-Vt nfet of equal size, low-Vt pfet mirror, kick start-up, four 5 uA outputs with L 2 um | four 5 uA outputs |
@@ -232,33 +249,41 @@ its operating point (`harmix/margins.py`).
 
 ### 7.1 CPU time
 
-The whole-circuit benches now run on the drawn cell's extraction (350
-transistors and 1,460 capacitors), which costs about 1.6 times the schematic's
-CPU (`doc/notes/ci-extraction-cost.md`). The table gives the CPU of single-bench
-runs of this release on the extraction, against the first cut's clean-clone CI
-run of 0a7e639 on the schematic.
+The whole-circuit benches run on the drawn cell's extraction (350 transistors
+and 1,460 capacitors), which costs about 1.6 times the schematic's CPU
+(`doc/notes/ci-extraction-cost.md`). The table gives the CPU of the clean-clone
+CI run of commit b121d14: each command bench prints its own (`cpu_min`, the
+ngspice runs it started); for the deck benches the table gives the sum of
+their runs' wall times in that run, which had up to eight runs at once on
+eight cores. The first cut's column is its clean-clone CI run of 0a7e639 on
+the schematic.
 
-| bench | runs | first cut (min) | this release (CPU-min) |
+| bench | runs | first cut (min) | b121d14 (min) |
 |---|---|---|---|
-| chain | 3 corners | 87.6 CPU | 25.6 at tt, 22.8 at ss_cold, 22.9 at ff_hot |
-| compress | ss_cold | 26.6 CPU | 24.0 |
-| top | 3 corners | 112.3 CPU | 41.0 at tt |
-| top_lsb | tt | 36.1 CPU | about 41 (same run length as top) |
-| lo_range | 3 corners × 2 temperatures | 58.6 wall | 6.4 in all |
-| lo_phase | 40 draws × 3 corners | | 30.0 in all |
-| startup | 3 corners | 65.8 wall | 6.8 to 7.9 a corner |
-| tia_stb | 3 corners | | about 13 in all (five copies of the core) |
+| top | 3 corners | 112.3 CPU | 40.2, 41.8, 40.7 CPU (tt, ss_cold, ff_hot) |
+| top_lsb | tt | 36.1 CPU | 41.1 CPU |
+| chain | 3 corners | 87.6 CPU | 19.0, 19.4, 19.3 CPU |
+| compress | ss_cold | 26.6 CPU | 19.1 CPU |
+| startup | 3 corners | 65.8 wall | 7.2, 6.3, 7.7 CPU |
+| comp_offset | 40 draws at tt | | 26 wall |
+| detect | 3 corners | | 20 wall |
+| lo_phase | 40 draws at tt | | 10 wall |
+| core_startup | 3 corners × 5 ramps | | 9 wall |
+| gm | 3 corners and 40 draws at tt | | 9 wall |
+| tia_stb | 3 corners | | 8 wall |
+| lo_range | 3 corners × 2 temperatures | 58.6 wall | 7 wall |
+| noise | 3 corners | | under 1 wall |
+| `signoff/core.toml` | DRC, LVS, extraction, lines, layout fault | | 5 wall |
 
-The cuts made: the tone runs settle 0.3 us instead of 0.6 us (the IF amplitude
-is within 0.3 % of its final value after 0.2 us), `top` starts its readings
-0.2 us sooner, the LO tuning stops within 0.3 MHz of channel 37, the start-up
-ring run holds only the ring and its load, and `lo_range` runs only the codes
-that cover the band. A 40 ps largest step was tried in `top` and dropped: it
-moved the simulated LO by 0.3 % (`doc/notes/top-step-lo-shift.md`). With the
-locked rows at their corners and 40 draws of `comp_offset` and `lo_phase`, CI
-is estimated at 400 to 460 CPU-min against 300; this stands in
-`signoff/pending` as `ci_time`, and `.ci/run` prints the wall and CPU time of
-each run.
+CI took 361.0 CPU-min and 56 min wall (3388 s) in all, against a budget of
+300 CPU-min; the four whole-circuit runs of `top` and `top_lsb` alone take
+164 CPU-min. The cuts made and the ones tried and dropped are listed in
+`doc/notes/ci-extraction-cost.md`: shorter settling of the tone runs and of
+the first reading (0.15 us after the tone, where the IF amplitude is within
+0.5 %), a coarser LO tuning, the ring alone in the start-up run, `lo_range` on
+the band's codes, and steps of up to 1 ns in `comp_offset`; device bypass,
+looser tolerances and a 40 ps largest step moved the simulated LO and were
+dropped. The overrun stands in `signoff/pending` as `ci_time`.
 
 ### 7.2 Crossings
 

@@ -9,4 +9,6 @@ Attempts, each run as detect on the schematic at tt, ss_cold and ff_hot:
 1. The comparator rework for comp_offset (three stored preamplifier stages) changed the figure to 1.89 mV at tt, 1.24 mV at ss_cold and 3.18 mV at ff_hot (clean-clone run of cbf2d21).
 2. A 5.2 MHz coupling corner at ss_cold (37 kohm bias resistors, 8 MHz at ff_hot) with part of the transconductor's tail from a resistor across the supply: 4.02 mV at ff_hot, worse, and detect_step fell to 1.52 mV there (limit 1.5). Dropped.
 
-Not fixed. A higher corner trades directly against the gain at 5 MHz, and attempt 2 shows that it does not remove the error at ff_hot. The remedy left is a longer settle: a trim change at the hold cycle of the reading before, instead of at the start of the reading, would give the residue 200 ns instead of 100 ns to decay. That changes the sequencer's timing, which the architecture sets at four settle cycles after a code change, so it waits for a design review.
+3. The bias resistors alone, with the rest of the committed rectifier: 65 kohm (a 4.1 MHz corner at tt) gave 2.84, 3.55 and 1.42 mV at tt, ss_cold and ff_hot, with detect_step down to 1.69 mV at ff_hot; 50 kohm (5.3 MHz) gave 1.84, 2.93 and 0.41 mV, with detect_step 1.42 mV at ff_hot, missed. Dropped.
+
+Not fixed. The error does not fall as the corner rises: at ss_cold it grew from 1.24 mV (130 kohm) to 3.55 and 2.93 mV. A waveform of the 50 kohm case at ss_cold shows why: the residue's mean over the window fell to 0.54 mV (against 5.3 mV of signal amplitude at the gates), yet the reading written onto hold cap B moved by 3.0 mV at the write, before any comparison. What counts is the part of the residue that correlates with the sign of the IF, weighted towards the start of the window where the residue is largest; the coupling's phase lead at 5 MHz (22 degrees at 130 kohm, 47 degrees at 50 kohm) moves the IF's zero crossings against the residue's decay, so the figure can grow while the residue shrinks. A held reading moves by about 7 mV per mV of rectified input at the gates (detect_step: 2.7 mV for about 0.4 mV of mean rectified change at tt), so the 1.5 mV limit asks for about 0.2 mV of correlated residue, a hundredth of the step, within 100 ns: with one real pole that costs 3 to 4 dB at 5 MHz, against the margin of detect_step (2.21 mV at ff_hot, limit 1.5). A longer settle is not open either: the code for a reading depends on the decision on the one before, which is taken in cycle 14, so the four settle cycles after the code change are the most that the reading's 16 cycles allow. The best figure stays that of the committed rectifier (1.89, 1.24 and 3.18 mV), and the row stands in `signoff/pending`.
