@@ -26,47 +26,63 @@ the LO fundamental is rejected.
 ## Results
 
 The table is `spec/table.md` of `signoff run signoff/harmix.toml`, run whole by
-`.ci/run` in a clean clone of commit 0a7e639 on 2026-12-20 (verdict SIGNOFF
-OPEN), the first cut, from the schematic. This release draws the quads and Gm
-as one cell and runs every whole-circuit bench on its extraction; its figures,
-from single-bench runs named beside them, are in `doc/datasheet.md` (section
-5), and no whole run of it is recorded here yet. Rows marked not measured
-belong to parts not built yet; they and the missed rows stand in
-`signoff/pending` with their reasons.
+`.ci/run` in a clean clone of commit c8d8f3b on 2026-12-21 with an empty HOME
+(verdict SIGNOFF OPEN: every row that failed stands in `signoff/pending`).
+Every whole-circuit bench (`chain`, `compress`, `top`, `top_lsb`, `startup`,
+`tia_stb`, `gm`, `core_startup`, `noise`) simulates the drawn cell `mixgm`
+from its extraction, with the other blocks from their schematics; signoff
+labels such a row "met on the schematic" because the other blocks have no
+layout. `doc/datasheet.md` (section 5) gives every row at each corner. Rows
+marked not measured belong to parts not built yet; they and the missed rows
+stand in `signoff/pending` with their reasons. The run took 387.3 CPU-min and
+73 min wall, over the budget of 300 CPU-min (`ci_time` in
+`signoff/pending`); it shared the machine with four runs of `make crossings`
+for most of its length, and the run of the commit before, b121d14, alone on
+the machine, took 361.0 CPU-min and 56 min.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Conversion gain, 50 ohm port to differential IF at 5 MHz, extracted core (transistors) | at least 20 | 21.004 | dB | ff_hot | 21.004 | 23.919 | met on the schematic |
-| Rejection of a tone 5 MHz above the LO fundamental, nominal devices, mid trim, extracted core (transistors) | at least 35 | 74.278 | dB | tt | 74.278 | 81.346 | met on the schematic |
+| Conversion gain, 50 ohm port to differential IF at 5 MHz, extracted core (transistors) | at least 20 | 23.288 | dB | ff_hot | 23.288 | 26.506 | met on the schematic |
+| Rejection of a tone 5 MHz above the LO fundamental, nominal devices, mid trim, extracted core (transistors) | at least 35 | 60.905 | dB | ss_cold | 60.905 | 65.489 | met on the schematic |
 | Part of 798 to 826 MHz that no coarse code reaches over the control-voltage range (transistors) | at most 0 | 0 | MHz | tt temp=-40 | 0 | 0 | met on the schematic |
-| Gain change at -32 dBm in-band input against small-signal gain, absolute (transistors) | at most 1 | 0.22977 | dB | ss_cold | 0.22977 | 0.22977 | met on the schematic |
-| Total supply power, whole circuit running (transistors) | at most 4.5 | 2.8696 | mW | tt | 2.8696 | 2.8696 | met on the schematic |
+| Gain change at -32 dBm in-band input against small-signal gain, absolute (transistors) | at most 1 | 0.069774 | dB | ss_cold | 0.069774 | 0.069774 | met on the schematic |
+| Total supply power, whole circuit running (transistors) | at most 4.5 | 3.9739 | mW | tt | 3.9739 | 3.9739 | met on the schematic |
 | Fundamental rejection after trim, worst of 40 fixed-seed mismatch draws at each corner (model) | at least 30 |  | dB |  |  |  | not measured |
 | Whole circuit with its sequencer: three better-or-worse decisions on 4-LSB trim steps under the start-up tone, all right (transistors) | at least 3 | 3 |  | tt | 3 | 3 | met on the schematic |
 | Whole circuit with its sequencer: three decisions on 1-LSB trim steps around the optimum, all right (transistors) | at least 3 | 3 |  | tt | 3 | 3 | met on the schematic |
-| TIA differential loop phase margin, with its real source and load (transistors) | at least 45 | 106.64 | deg | ff_hot | 106.64 | 114.86 | met on the schematic |
-| TIA common-mode feedback loop phase margin (transistors) | at least 45 | 53.311 | deg | ff_hot | 53.311 | 72.24 | met on the schematic |
-| After a supply ramp, every self-biased block within 5% of its final current and the ring oscillating differentially (transistors) | at most 10 | 2.254 | us | ss_cold | 1.554 | 2.254 | met on the schematic |
+| TIA differential loop phase margin, with its real source and load (transistors) | at least 45 | 86.053 | deg | tt | 86.053 | 90.555 | met on the schematic |
+| TIA common-mode feedback loop phase margin (transistors) | at least 45 | 67.209 | deg | ff_hot | 67.209 | 88.174 | met on the schematic |
+| After a supply ramp, every self-biased block within 5% of its final current and the ring oscillating differentially (transistors) | at most 10 | 3.414 | us | tt | 2.73 | 3.414 | met on the schematic |
 | Model conversion gain against the transistor chain's, absolute difference (model) | at most 1 |  | dB |  |  |  | not measured |
 | Self-checking bench of the trim logic around the model: failed checks | at most 0 |  |  |  |  |  | not measured |
 | Outputs unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
 | Worst setup slack of the routed trim logic, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack of the routed trim logic, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Routing DRC and antenna violations of the trim logic | at most 0 |  |  |  |  |  | not measured |
-| Double-sideband noise figure, estimate from .noise of the IF chain with switch resistance | at most 18 |  | dB |  |  |  | not measured (stretch) |
+| Double-sideband noise figure, estimate from .noise of the IF chain with switch resistance | at most 18 | 21.448 | dB | ff_hot | 17.369 | 21.448 | missed on the schematic (stretch) |
 | 5th-harmonic rejection after trim, worst of 40 draws (model) | at least 25 |  | dB |  |  |  | not measured (stretch) |
-| Transconductance of a path a side at 5 MHz, mid code (transistors) | at least 2 | 2.0914 | mS | ff_hot | 2.0914 | 2.4234 | met on the schematic |
-| Phase margin of the Gm common-mode loop (transistors) | at least 45 | 91.498 | deg | ff_hot | 91.498 | 97.225 | met on the schematic |
-| Spread of the mid-code carry step 16 to 15, in LSB (transistors) | at most 0.25 | 0.15482 |  | tt, sigma of 40 samples | 0.15482 | 0.15482 | met on the schematic |
-| Core current and common-mode current within 5 % after supply ramps of 1 to 20 us (transistors) | at most 10 | 8.2218 | us | ss_cold tramp=15u | -0.83296 | 8.2218 | met on the schematic |
-| TIA transimpedance loss at 5 MHz against 10 kHz, with the core as its source (transistors) | at most 2.5 | 4.4422 | dB | ff_hot | 4.1184 | 4.4422 | missed on the schematic |
-| Comparator input offset after auto-zero, sigma under mismatch (transistors) | at most 0.3 | 1.3575 | mV | tt, sigma of 20 samples | 1.3575 | 1.3575 | missed on the schematic |
-| Held-reading change for a 10 % amplitude change at 7 mV, four times the offsets' sigma (transistors) | at least 1.5 | 2.3224 | mV | ff_hot | 2.3224 | 2.707 | met on the schematic |
-| Held-reading change for a 10 % amplitude change at 30 mV (transistors) | at least 1.5 | 10.45 | mV | ss_cold | 10.45 | 19.018 | met on the schematic |
+| Transconductance of a path a side at 5 MHz, mid code (transistors) | at least 2 | 2.1046 | mS | ff_hot | 2.1046 | 2.4886 | met |
+| Phase margin of the Gm common-mode loop (transistors) | at least 45 | 69.084 | deg | ff_hot | 69.084 | 84.782 | met |
+| Spread of the mid-code carry step 16 to 15, in LSB (transistors) | at most 0.25 | 0.1274 |  | tt, sigma of 40 samples | 0.1274 | 0.1274 | met |
+| Spread of the phase spacing of quad drives 1 and 2 less 120 deg, fundamental at the gates (transistors) | at most 2 | 0.95828 | deg | ff_hot, sigma of 40 samples | 0.8516 | 0.95828 | met on the schematic |
+| Mid-code carry step 16 to 15 of path 2 with nominal devices, in LSB (transistors) | at least 0.75, at most 1.25 | 1.2151 |  | ss_cold | 1.0241 | 1.2151 | met |
+| Core current and common-mode current within 5 % after supply ramps of 1 to 20 us (transistors) | at most 10 | 7.2176 | us | ss_cold tramp=15u | -0.83518 | 7.2176 | met |
+| TIA transimpedance loss at 5 MHz against 10 kHz, with the core as its source (transistors) | at most 2.5 | 1.0003 | dB | ff_hot | 0.85782 | 1.0003 | met on the schematic |
+| Comparator input offset after auto-zero, sigma under mismatch (transistors) | at most 0.3 | 0.096648 | mV | tt, sigma of 40 samples | 0.096648 | 0.096648 | met on the schematic |
+| Held-reading change for a 10 % amplitude change at 7 mV, four times the offsets' sigma (transistors) | at least 1.5 | 2.2362 | mV | ff_hot | 2.2362 | 2.8418 | met on the schematic |
+| Held-reading change for a 10 % amplitude change at 30 mV (transistors) | at least 1.5 | 10.113 | mV | ss_cold | 10.113 | 20.419 | met on the schematic |
 | Rectifier and comparator: six decisions on known amplitudes in both orders, all right (transistors) | at least 6 | 6 |  | tt | 6 | 6 | met on the schematic |
-| Droop of a held reading over 4 us (transistors) | at most 0.3 | 0.30005 | mV | ff_hot | 0.015347 | 0.30005 | missed on the schematic |
-| Difference between hold caps A and B for one input (transistors) | at most 0.3 | 0.13173 | mV | tt | 0.0086219 | 0.13173 | met on the schematic |
-| Change of a 7 mV reading when a 20 mV DC step at the TIA output precedes it by the settle time (transistors) | at most 1.5 | 4.7539 | mV | ss_cold | 0.31915 | 4.7539 | missed on the schematic |
+| Droop of a held reading over 4 us (transistors) | at most 0.3 | 0.14647 | mV | ff_hot | 0.059181 | 0.14647 | met on the schematic |
+| Difference between hold caps A and B for one input (transistors) | at most 0.3 | 0.10327 | mV | tt | 0.00073253 | 0.10327 | met on the schematic |
+| Change of a 7 mV reading when a 20 mV DC step at the TIA output precedes it by the settle time (transistors) | at most 1.5 | 3.0142 | mV | ff_hot | 1.8705 | 3.0142 | missed on the schematic |
+
+The drawn cell's own configuration, `signoff/core.toml`, passed whole in the
+same run (SIGNOFF PASS: DRC with KLayout's deck and Magic's rules, LVS,
+capacitance-only extraction, and the layout fault caught):
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Largest difference in capacitance between the drawn cell's six LO lines (extracted) | at most 2 | 0.49456 | fF | tt | 0.49456 | 0.49456 | met |
 
 ## Set-up
 

@@ -95,47 +95,48 @@ a CW tone at f_LO + 5 MHz, -22 dBm at the port.
 
 ## 5. Performance
 
-The table below gives the figures of the clean-clone CI run of commit b121d14
+The table below gives the figures of the clean-clone CI run of commit c8d8f3b
 (`.ci/run`, empty HOME; SIGNOFF OPEN with only the rows of `signoff/pending`
 open). "extracted" marks a bench that simulates the drawn cell `mixgm` from
 its extraction, with the other blocks from their schematics; "schematic" marks
 a bench whose blocks are all schematics. The model is not built yet, so no
-figure comes from it. Mismatch rows are the sigma of 40 fixed-seed draws at
-tt; every other row is at its corner: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V,
--40 C, high res and cap) and ff_hot (ff, 1.98 V, 85 C, low res and cap).
+figure comes from it. Mismatch rows are the sigma of 40 fixed-seed draws;
+every row is at its corner: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C,
+high res and cap) and ff_hot (ff, 1.98 V, 85 C, low res and cap).
 
 | figure | unit | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|---|
-| conversion gain, 50 ohm port to IF (`cg`) | dB | ≥ 20 | 24.96 | 26.28 | 22.94 | `chain`, extracted |
-| rejection of a blocker at f_LO + 5 MHz, mid trim (`fund_rej`) | dB | ≥ 35 | 65.1 | 61.0 | 62.7 | `chain`, extracted |
-| IF at which the chain measured | MHz | | 5.61 | 5.20 | 6.35 | `chain`, extracted |
-| gain change at -32 dBm (`compression`) | dB | ≤ 1 | — | 0.082 | — | `compress`, extracted |
+| conversion gain, 50 ohm port to IF (`cg`) | dB | ≥ 20 | 25.22 | 26.51 | 23.29 | `chain`, extracted |
+| rejection of a blocker at f_LO + 5 MHz, mid trim (`fund_rej`) | dB | ≥ 35 | 65.2 | 60.9 | 65.5 | `chain`, extracted |
+| IF at which the chain measured | MHz | | 5.61 | 5.21 | 6.35 | `chain`, extracted |
+| gain change at -32 dBm (`compression`) | dB | ≤ 1 | — | 0.070 | — | `compress`, extracted |
 | supply power, whole circuit (`power`) | mW | ≤ 4.5 | 3.97 | (3.13) | (5.40) | `top`, extracted |
 | right decisions, 4-LSB steps (`function`) | | ≥ 3 | 3 | 3 | 3 | `top`, extracted |
 | right decisions, 1-LSB steps (`function_lsb`) | | ≥ 3 | 3 | — | — | `top_lsb`, extracted |
-| TIA loop phase margin (`tia_pm`) | deg | ≥ 45 | 89.8 | 93.4 | 93.6 | `tia_stb`, extracted core as source |
-| TIA common-mode loop phase margin (`tia_cm_pm`) | deg | ≥ 45 | 82.3 | 95.5 | 74.2 | `tia_stb`, extracted |
-| TIA loss at 5 MHz, core as source (`tia_gain`) | dB | ≤ 2.5 | 1.06 | 1.17 | 1.23 | `tia_stb`, extracted |
-| settling after a supply ramp (`startup`) | us | ≤ 10 | 3.42 | 2.73 | 2.83 | `startup`, extracted |
+| TIA loop phase margin (`tia_pm`) | deg | ≥ 45 | 86.1 | 89.6 | 90.6 | `tia_stb`, extracted core as source |
+| TIA common-mode loop phase margin (`tia_cm_pm`) | deg | ≥ 45 | 75.0 | 88.2 | 67.2 | `tia_stb`, extracted |
+| TIA loss at 5 MHz, core as source (`tia_gain`) | dB | ≤ 2.5 | 0.86 | 0.96 | 1.00 | `tia_stb`, extracted |
+| settling after a supply ramp (`startup`) | us | ≤ 10 | 3.41 | 2.73 | 2.82 | `startup`, extracted |
 | core settling after ramps of 1 to 20 us (`core_startup`) | us | ≤ 10 | | 7.22 (worst, 15 us ramp) | | `core_startup`, extracted |
 | LO range uncovered, -40 and 85 C (`lo_range`) | MHz | 0 | 0 | 0 | 0 | `lo_range`, schematic |
-| LO phase spacing at the quads, sigma of 40 (`lo_phase`) | deg | ≤ 2 | 0.85 | | | `lo_phase`, schematic |
+| LO phase spacing at the quads, sigma of 40 (`lo_phase`) | deg | ≤ 2 | 0.85 | 0.94 | 0.96 | `lo_phase`, schematic |
 | Gm a side at 5 MHz (`gm_5mhz`) | mS | ≥ 2 | 2.28 | 2.49 | 2.10 | `gm`, extracted |
 | Gm common-mode loop phase margin (`gm_cm_pm`) | deg | ≥ 45 | 74.8 | 84.8 | 69.1 | `gm`, extracted |
 | mid-code carry step, nominal (`gm_carry_nominal`) | LSB | 0.75 to 1.25 | 1.11 | 1.22 | 1.02 | `gm`, extracted |
-| carry step spread, sigma of 40 (`gm_carry`) | LSB | ≤ 0.25 | 0.127 | | | `gm`, extracted |
-| comparator offset after auto-zero, sigma of 40 (`comp_offset`) | mV | ≤ 0.3 | 0.097 | | | `comp_offset`, schematic |
-| held-reading change, 10 % at 7 mV (`detect_step`) | mV | ≥ 1.5 | 2.70 | 2.83 | 2.21 | `detect`, schematic |
-| held-reading change, 10 % at 30 mV (`detect_step_large`) | mV | ≥ 1.5 | 15.7 | 10.3 | 20.4 | `detect`, schematic |
+| carry step spread, sigma of 40 at tt (`gm_carry`) | LSB | ≤ 0.25 | 0.127 | | | `gm`, extracted |
+| comparator offset after auto-zero, sigma of 40 at tt (`comp_offset`) | mV | ≤ 0.3 | 0.097 | | | `comp_offset`, schematic |
+| held-reading change, 10 % at 7 mV (`detect_step`) | mV | ≥ 1.5 | 2.72 | 2.84 | 2.24 | `detect`, schematic |
+| held-reading change, 10 % at 30 mV (`detect_step_large`) | mV | ≥ 1.5 | 15.8 | 10.1 | 20.4 | `detect`, schematic |
 | right decisions on known amplitudes (`detect_decisions`) | | ≥ 6 | 6 | 6 | 6 | `detect`, schematic |
-| droop of a held reading over 4 us (`detect_droop`) | mV | ≤ 0.3 | 0.080 | 0.053 | 0.191 | `detect`, schematic |
-| hold caps A against B (`detect_ab`) | mV | ≤ 0.3 | 0.040 | 0.015 | 0.107 | `detect`, schematic |
-| reading change after a 20 mV DC step (`detect_dc_step`) | mV | ≤ 1.5 | 1.89 (missed) | 1.24 | 3.18 (missed) | `detect`, schematic |
+| droop of a held reading over 4 us (`detect_droop`) | mV | ≤ 0.3 | 0.065 | 0.059 | 0.146 | `detect`, schematic |
+| hold caps A against B (`detect_ab`) | mV | ≤ 0.3 | 0.103 | 0.065 | 0.0007 | `detect`, schematic |
+| reading change after a 20 mV DC step (`detect_dc_step`) | mV | ≤ 1.5 | 1.87 (missed) | 1.95 (missed) | 3.01 (missed) | `detect`, schematic |
 | LO lines of the drawn cell, largest difference (`lo_lines`) | fF | ≤ 2 | 0.49 | 0.49 | 0.49 | `lines` (`signoff/core.toml`), extracted |
 | DSB noise figure, estimate from .noise (`nf`, stretch) | dB | ≤ 18 | 19.5 (missed) | 17.4 | 21.4 (missed) | `noise`, extracted |
 
-Blank cells are corners at which the row is not run: the mismatch rows are
-drawn at tt, `compression` and `function_lsb` are stated at one corner, and power
+Blank cells are corners at which the row is not run: `gm_carry` and
+`comp_offset` are drawn at tt, `compression` and `function_lsb` are stated at
+one corner, and power
 is bounded at tt alone (the figures in brackets are printed, not bounded).
 `core_startup` gives its worst over the corners and ramps. The IF lands above
 5 MHz because the LO keeps drifting after the short in-circuit run that
@@ -277,7 +278,12 @@ the schematic.
 
 CI took 361.0 CPU-min and 56 min wall (3388 s) in all, against a budget of
 300 CPU-min; the four whole-circuit runs of `top` and `top_lsb` alone take
-164 CPU-min. The cuts made and the ones tried and dropped are listed in
+164 CPU-min. The run of the next commit, c8d8f3b, which also draws
+`lo_phase` at ss_cold and ff_hot (80 more draws of about 18 s), took 387.3
+CPU-min and 73 min wall (4364 s) while four runs of `make crossings` shared
+the machine; its command benches printed 19.5 to 19.9 CPU-min for `chain`,
+19.2 for `compress`, 40.8 to 42.5 for `top` and `top_lsb`, and 7.0 to 8.2
+for `startup`. The cuts made and the ones tried and dropped are listed in
 `doc/notes/ci-extraction-cost.md`: shorter settling of the tone runs and of
 the first reading (0.15 us after the tone, where the IF amplitude is within
 0.5 %), a coarser LO tuning, the ring alone in the start-up run, `lo_range` on
@@ -287,32 +293,49 @@ dropped. The overrun stands in `signoff/pending` as `ci_time`.
 
 ### 7.2 Crossings
 
-`make crossings` runs each block's shortest bench and the chain at four
+`make crossings` runs each block's shortest bench and the chain at the four
 crossing corners of `crossings/crossings.toml`: ss_cold_hv (ss, 1.98 V,
 -40 C, high res and cap), ff_hot_lv (ff, 1.62 V, 85 C, low res and cap),
 ss_rc_low (ss, 1.62 V, -40 C, low res and cap) and ff_rc_high (ff, 1.98 V,
-85 C, high res and cap). It was run once, at commit cbf2d21, on a machine
-loaded with other runs, and stopped before it ended; every result it gave is
-below, with the runs that did not give one.
+85 C, high res and cap). It ran outside CI: `gm`, `core_startup` and
+`lo_range` at commit b121d14, and `tia_stb`, `detect` and `chain`, which the
+TIA's change of Cc touches, again at commit c8d8f3b (with the extracted core
+wherever the bench includes it). Every result is below, met or missed.
 
 | crossing | bench | result |
 |---|---|---|
 | ss_cold_hv | gm | `gm_5mhz` 2.66 mS, `gm_cm_pm` 78.1 deg, `gm_carry_nominal` 1.21 LSB: met |
-| ss_cold_hv | core_startup | 2.07 us, ramps of 1 to 20 us: met |
-| ss_cold_hv | tia_stb | `tia_pm` 95.7 deg, `tia_cm_pm` 94.8 deg, `tia_gain` 1.22 dB: met |
+| ss_cold_hv | core_startup | 2.07 us (worst of ramps 1 to 20 us): met |
 | ss_cold_hv | lo_range | 0 MHz uncovered at -40 and 85 C: met |
-| ss_cold_hv | detect | `detect_dc_step` 1.55 mV: **missed** (limit 1.5); step 3.09 mV, droop 0.036 mV, A/B 0.20 mV, 6 decisions: met |
-| ss_cold_hv | chain | not measured: did not end within its 40 minutes |
-| ff_hot_lv | gm | `gm_5mhz` 2.01 mS, `gm_cm_pm` 72.4 deg, `gm_carry_nominal` 1.03 LSB: met |
-| ff_hot_lv | tia_stb, detect | not measured: did not end within 30 minutes |
-| ff_hot_lv | core_startup, lo_range, chain | not run |
-| ss_rc_low, ff_rc_high | all six | not run |
+| ss_cold_hv | tia_stb | `tia_pm` 92.1 deg, `tia_cm_pm` 88.0 deg, `tia_gain` 1.00 dB: met |
+| ss_cold_hv | detect | step 3.21 mV, large step 17.8 mV, 6 decisions, droop 0.050 mV, DC step 1.48 mV: met; `detect_ab` **0.45 mV, missed** (limit 0.3) |
+| ss_cold_hv | chain | 26.58 dB, 63.3 dB (IF 4.96 MHz): met; a first run at c8d8f3b did not end its LO tuning within 60 minutes on the loaded machine and was run again alone |
+| ff_hot_lv | gm | 2.01 mS, 72.4 deg, 1.03 LSB: met |
+| ff_hot_lv | core_startup | 1.41 us: met |
+| ff_hot_lv | lo_range | 0 MHz: met |
+| ff_hot_lv | tia_stb | 91.3 deg, 66.5 deg, 1.05 dB: met |
+| ff_hot_lv | detect | step 2.23 mV, large step 17.1 mV, 6 decisions, droop 0.142 mV, A/B 0.145 mV: met; `detect_dc_step` **3.22 mV, missed** |
+| ff_hot_lv | chain | `cg` 22.70 dB, `fund_rej` 62.8 dB (IF 6.86 MHz): met |
+| ss_rc_low | gm | 2.49 mS, 76.2 deg, 1.215 LSB: met |
+| ss_rc_low | core_startup | 2.84 us: met |
+| ss_rc_low | lo_range | 0 MHz: met |
+| ss_rc_low | tia_stb | 71.6 deg, 70.4 deg, 0.42 dB: met |
+| ss_rc_low | detect | step 2.41 mV, large step 9.75 mV, 6 decisions, droop 0.016 mV, A/B 0.159 mV: met; `detect_dc_step` **4.05 mV, missed** |
+| ss_rc_low | chain | 25.77 dB, 60.8 dB (IF 5.23 MHz): met |
+| ff_rc_high | gm | 2.11 mS, 78.4 deg, 1.02 LSB: met |
+| ff_rc_high | core_startup | 2.17 us: met |
+| ff_rc_high | lo_range | 0 MHz: met |
+| ff_rc_high | tia_stb | 104.2 deg, 83.5 deg, 2.08 dB: met (2.60 dB, missed, with the earlier Cc of 0.66 pF at b121d14; `doc/notes/tia-gain-rc-high.md`) |
+| ff_rc_high | detect | step 2.67 mV, large step 19.7 mV, 6 decisions, droop 0.161 mV: met; A/B 0.0008 mV, which signoff did not take as printed (the bench now declares its mV figures with `as_printed`); `detect_dc_step` **3.96 mV, missed** |
+| ff_rc_high | chain | 21.07 dB, 62.2 dB: met, at an IF of 9.35 MHz: the LO drifted 1.45 MHz below the short run that placed the tone (CR-6) |
 
-A separate run of `chain` at ss, 1.62 V, 85 C on the extraction gave `cg`
-24.0 dB, and of `tia_stb` there `tia_gain` 1.57 dB; `gm` on the schematic at
-the four crossings gave carry steps up to 1.215 LSB (ss_rc_low). The
-detector's DC step at ss_cold_hv stands in `signoff/pending` with the crossings
-not run.
+The two misses stand in `signoff/pending`: the DC step under
+`harmix:spec:detect_dc_step` with its crossing figures, and the A/B
+difference at ss_cold_hv as `crossing_detect_ab`. The A/B difference moves
+with the TIA's Cc (0.20 mV at 0.66 pF, 0.26 mV at 0.59 pF, 0.45 mV at
+0.52 pF in single runs at ss_cold_hv), while `tia_gain` at ff_rc_high asks
+for a smaller Cc (2.60, 2.33 and 2.08 dB): 0.59 pF meets both at the
+crossings in single runs, but was not run through CI at this release.
 
 ## 8. Open items
 
@@ -322,11 +345,12 @@ with its reason and best figure; CI prints it. In short, at this release:
 - not built yet: the phasor model (`model_cg`, `trim`, the stretch row
   `h5_rej`), the calibration logic with its start input, bench, reset test and
   OpenROAD flow, and the planted faults in the model and the logic;
-- CI time over its 300 CPU-min budget (`ci_time`) and the crossings not run
-  to the end (`crossings`);
-- the rectifier's reading after a 20 mV DC step (`detect_dc_step`), 1.24 to
-  3.18 mV against 1.5 mV;
-- the start-up block run at ff_hot, which stalls with the redesigned ring
-  held off (`startup`, `doc/notes/startup-ring-held-ff.md`);
+- CI time over its 300 CPU-min budget (`ci_time`, section 7.1);
+- the A/B difference of the hold caps at the ss_cold_hv crossing
+  (`crossing_detect_ab`, 0.45 mV against 0.3 mV, section 7.2);
+- the rectifier's reading after a 20 mV DC step (`detect_dc_step`), 1.87 to
+  3.01 mV against 1.5 mV at the corners and up to 4.05 mV at the crossings,
+  after three recorded attempts (`doc/notes/rect-dc-step.md`);
+- the stretch row `nf`, an estimate of 17.4 to 21.4 dB against 18 dB;
 - the drawn cell's header and footer margins, which the extraction no longer
   lets a bench print (`doc/design_review.rst`, LR-5).
