@@ -21,12 +21,12 @@ cclk   clk  0 5f
 * moves by half the previous step toward the trip point: down if q is high,
 * up if it is low. The first two readings only settle the storage nodes from
 * the operating point, and their decisions are not used. The first step is
-* 1 mV, so the search covers +-2 mV (20 times the offset's sigma) and ends
-* near 4 uV; an offset beyond the range reads as 2 mV and fails the row.
+* 1 mV, so the search covers +-2 mV (20 times the offset's sigma); seven
+* decisions end it within 16 uV, a twentieth of the row's limit. An offset
+* beyond the range reads as 2 mV and fails the row.
 vwin   win  0 pulse(0 1 385n 100p 100p 14.8n 400n)
 vstp   stp  0 pwl(0 0 0.8u 0 0.8001u 40n 1.2u 40n 1.2001u 20n 1.6u 20n 1.6001u 10n 2u 10n 2.0001u 5n
-+ 2.4u 5n 2.4001u 2.5n 2.8u 2.5n 2.8001u 1.25n 3.2u 1.25n 3.2001u 0.625n 3.6u 0.625n 3.6001u 0.3125n
-+ 4u 0.3125n 4.0001u 0.15625n 4.4u 0.15625n 4.4001u 0 5u 0)
++ 2.4u 5n 2.4001u 2.5n 2.8u 2.5n 2.8001u 1.25n 3.2u 1.25n 3.2001u 0.625n 3.6u 0.625n 3.6001u 0 4u 0)
 bslo   0 dmlo i = (v(qlo) > 0.5*{vdd} ? -1 : 1)*v(stp)*v(win)
 bshi   0 dmhi i = (v(qhi) > 0.5*{vdd} ? -1 : 1)*v(stp)*v(win)
 cdmlo  dmlo 0 0.6p
@@ -61,7 +61,7 @@ cqhi   qhi  0 5f
 .control
 * Steps of up to 1 ns between the clock edges: the offsets of two draws moved
 * by less than 1 uV against steps of up to 0.2 ns, at less than half the CPU.
-tran 1n 4.4u
+tran 1n 3.6u
 let n = length(time)
 let olo = 1e3*v(dmlo)[n-1]
 let ohi = 1e3*v(dmhi)[n-1]

@@ -60,11 +60,11 @@ alterparam b3 = 1
 alterparam fine = 1
 reset
 op
-let leg0 = abs(@m.xdut.xleg0_m0.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xleg0_m0.msky130_fd_pr__nfet_01v8[vdsat])
-let leg1 = abs(@m.xdut.xleg1_m0.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xleg1_m0.msky130_fd_pr__nfet_01v8[vdsat])
-let leg2 = abs(@m.xdut.xleg2_m0.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xleg2_m0.msky130_fd_pr__nfet_01v8[vdsat])
-let leg3 = abs(@m.xdut.xleg3_m0.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xleg3_m0.msky130_fd_pr__nfet_01v8[vdsat])
-let base = abs(@m.xdut.xbase_m0.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xbase_m0.msky130_fd_pr__nfet_01v8[vdsat])
+let leg0 = abs(@m.xdut.xleg0_m.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xleg0_m.msky130_fd_pr__nfet_01v8[vdsat])
+let leg1 = abs(@m.xdut.xleg1_m.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xleg1_m.msky130_fd_pr__nfet_01v8[vdsat])
+let leg2 = abs(@m.xdut.xleg2_m.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xleg2_m.msky130_fd_pr__nfet_01v8[vdsat])
+let leg3 = abs(@m.xdut.xleg3_m.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xleg3_m.msky130_fd_pr__nfet_01v8[vdsat])
+let base = abs(@m.xdut.xbase_m.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xbase_m.msky130_fd_pr__nfet_01v8[vdsat])
 compose legs values $&base $&leg0 $&leg1 $&leg2 $&leg3
 let margin_leg = vecmin(legs)
 let margin_fine_leg = abs(@m.xdut.xfine_m.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xfine_m.msky130_fd_pr__nfet_01v8[vdsat])

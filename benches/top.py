@@ -6,7 +6,7 @@ import argparse
 
 import numpy as np
 
-from harmix.bench import MAX_STEP, ROOT, SimulationError, figure, main, say
+from harmix.bench import ROOT, SimulationError, figure, main, say
 from harmix.decisions import count_right
 from harmix.frontend import (IF_NOMINAL, frame_start, harmix_instance, integrate_window, kit_cells,
                              lo_in_circuit, lo_pins, rf_source, sequencer, trim_schedule)
@@ -26,6 +26,11 @@ SEQUENCES = {
 # amplitude is within 0.5 % of its final value 0.1 us after the tone starts.
 RELEASE = 0.06e-6
 
+# The readings' tone sits at f_LO + 5 MHz, so an LO that moves between the run
+# that places it and this run moves the IF by as much, not three times as much
+# as in chain; the tuning, the placing run and this run all take 30 ps steps.
+MAX_STEP = 30e-12
+
 
 def link_logic(bench):
     """d_cosim takes its program from the run folder, under a lower-case name."""
@@ -40,6 +45,7 @@ def link_logic(bench):
 
 def top(bench, sequence):
     steps = SEQUENCES[sequence]
+    bench.max_step = MAX_STEP
     code, vctrl, _ = bench.tune_lo()
     tone = lo_in_circuit(bench, code, vctrl) + IF_NOMINAL
     link_logic(bench)
@@ -58,10 +64,11 @@ vlog  vddd 0 {{vdd}}
 .options klu
 .control
 * ngspice cuts trtol from 7 to 1 wherever an XSPICE device is present; the
-* bridges here are digital, and with trtol 1 the run did not end in 50 minutes
+* bridges here are digital, and with trtol 1 the run did not end in 50 minutes;
+* with 20, as the placing run takes, the step collapsed at the first decision
 set xtrtol=7
 save v(ifp) v(ifn) v(rfp) v(rfn) v(xdut.l1p) v(xdut.l1n) v(better_a) v(valid_a) i(vsup)
-tran 10p {stop:.6g} 0 {MAX_STEP:.3g}
+tran 10p {stop:.6g} 0 {bench.max_step:.3g}
 set wr_singlescale
 set wr_vecnames
 wrdata {sequence}.txt v(ifp) v(ifn) v(rfp) v(rfn) v(xdut.l1p) v(xdut.l1n) v(better_a) v(valid_a) i(vsup)

@@ -13,46 +13,29 @@ xena_n ena enb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 p
 xena_p ena enb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * unit reference: (vdd - Vgs)/R into eight units, about 8 uA a unit at tt
-* Units are separate instances: each draws its own mismatch, and the kit's
-* width-dependent corner shift of Vt is then equal in every leg, so the code
-* steps stay even at the ss and ff corners.
+* Every unit is W 3u, so the kit's width-dependent corner shift of Vt is
+* equal in every leg and the code steps stay even at the ss and ff corners.
+* A leg is one instance with m and mult: the kit divides its mismatch by
+* sqrt(mult), as for that many units drawn apart, and the whole circuit
+* evaluates 19 devices fewer at every time point.
 xref_r vdd vbr vss sky130_fd_pr__res_high_po w=0.35 l=12.7
-xref_d0 vbr vbr vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xref_d1 vbr vbr vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xref_d2 vbr vbr vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xref_d3 vbr vbr vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xref_d4 vbr vbr vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xref_d5 vbr vbr vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xref_d6 vbr vbr vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xref_d7 vbr vbr vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xref_d vbr vbr vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 nf=1 mult=8 m=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * base: 2 units, always on
 xbase_s vbp vdd sb vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xbase_m0 sb vbr vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xbase_m1 sb vbr vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xbase_m sb vbr vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 nf=1 mult=2 m=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * c0: 1 unit
 xleg0_s vbp c0 s0 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xleg0_m0 s0 vbr vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xleg0_m s0 vbr vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * c1: 2 units
 xleg1_s vbp c1 s1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xleg1_m0 s1 vbr vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xleg1_m1 s1 vbr vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xleg1_m s1 vbr vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 nf=1 mult=2 m=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * c2: 4 units
 xleg2_s vbp c2 s2 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xleg2_m0 s2 vbr vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xleg2_m1 s2 vbr vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xleg2_m2 s2 vbr vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xleg2_m3 s2 vbr vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xleg2_m s2 vbr vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 nf=1 mult=4 m=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * c3: 8 units
 xleg3_s vbp c3 s3 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xleg3_m0 s3 vbr vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xleg3_m1 s3 vbr vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xleg3_m2 s3 vbr vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xleg3_m3 s3 vbr vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xleg3_m4 s3 vbr vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xleg3_m5 s3 vbr vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xleg3_m6 s3 vbr vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xleg3_m7 s3 vbr vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xleg3_m s3 vbr vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 nf=1 mult=8 m=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * vctrl leg: (vctrl - Vgs)/3R, about 2.7 units at vctrl = vdd, so the fine range
 * of a code spans about two code steps at every corner

@@ -22,9 +22,14 @@ SOURCE_OHMS = 50.0
 LO_SETTLE = 60e-9
 LO_MEASURE = 40e-9
 
-# every run that tunes or uses the LO takes the same largest step: a ring's
-# simulated frequency moves by about 0.06 % between 10 and 20 ps
+# every run of a bench that tunes or uses the LO takes the same largest step
+# (Bench.max_step): a ring's simulated frequency moves by about 0.06 % between
+# 10 and 20 ps, and by 0.15 % between 20 and 30 ps
 MAX_STEP = 20e-12
+# A truncation-error tolerance this loose lets the largest step set every step
+# of a run whose circuit holds nothing faster than the ring: the run that
+# places the tones and the tone run then step alike, and no step is rejected.
+TRTOL = 20
 
 # coarse code near channel 37 for each process, where the search starts
 START_CODE = {"ss": 5, "tt": 1, "ff": 0}
@@ -66,6 +71,7 @@ class Bench:
         self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
         self.vdd = float(os.environ["SIGNOFF_VDD"])
         self.corner = os.environ.get("SIGNOFF_CORNER", "")
+        self.max_step = MAX_STEP
         self.runs = 0
         self.costs = []   # (name, CPU seconds, simulated seconds or None) a run
 
@@ -123,9 +129,10 @@ rctl  vctrl_s vctrl 1k
 {code_sources(bits)}
 xlo   vdd 0 en vctrl c0 c1 c2 c3 l1p l1n l2p l2n l3p l3n lo_vco
 xload l1p l1n l2p l2n l3p l3n lo_load
+.options trtol={TRTOL}
 .control
 save v(l1p) v(l1n)
-tran 10p {stop:.4g} 0 {MAX_STEP:.3g}
+tran 10p {stop:.4g} 0 {self.max_step:.3g}
 set wr_singlescale
 set wr_vecnames
 wrdata {name}.txt v(l1p) v(l1n)

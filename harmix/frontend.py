@@ -6,7 +6,7 @@ import math
 import os
 from pathlib import Path
 
-from .bench import MAX_STEP, SimulationError, emf_amplitude, figure, say
+from .bench import TRTOL, SimulationError, emf_amplitude, figure, say
 from . import margins
 from .measure import tone_amplitude
 
@@ -59,8 +59,9 @@ def static_trims(vdd, trims):
 
 
 def trim_schedule(vdd, schedule):
-    """Trim codes that change at given times, each bit through a kit buffer cell;
-    schedule is [(time, (trim2, trim3)), ...] starting at 0."""
+    """Trim codes that change at given times, held on the pins behind 100 ohm
+    with 100 ps edges, as static_trims holds them; schedule is
+    [(time, (trim2, trim3)), ...] starting at 0."""
     lines = []
     for path in (0, 1):
         for bit in range(5):
@@ -74,7 +75,7 @@ def trim_schedule(vdd, schedule):
                 else:
                     points.append(f"0 {level}")
             lines.append(f"v{name} {name}_s 0 pwl({' '.join(points)})")
-            lines.append(f"x{name} {name}_s 0 0 vddd vddd {name} sky130_fd_sc_hd__buf_2")
+            lines.append(f"r{name} {name}_s {name} 100")
     return "\n".join(lines)
 
 
@@ -148,13 +149,13 @@ vsup vdd 0 {{vdd}}
 rsrcp rfp 0 200
 rsrcn rfn 0 200
 {harmix_instance()}
-.options klu
+.options klu trtol={TRTOL}
 .control
 op
 {margins.control()}
 destroy all
 save v(xdut.l1p) v(xdut.l1n)
-tran 10p {LO_CHECK:.6g} 0 {MAX_STEP:.3g}
+tran 10p {LO_CHECK:.6g} 0 {bench.max_step:.3g}
 set wr_singlescale
 set wr_vecnames
 wrdata lo_check.txt v(xdut.l1p) v(xdut.l1n)
@@ -189,10 +190,10 @@ vsup vdd 0 {{vdd}}
 {static_trims(bench.vdd, trims)}
 {held_controls(bench.vdd)}
 {harmix_instance()}
-.options klu
+.options klu trtol={TRTOL}
 .control
 save v(ifp) v(ifn) v(rfp) v(rfn) v(xdut.l1p) v(xdut.l1n)
-tran 10p {stop:.6g} 0 {MAX_STEP:.3g}
+tran 10p {stop:.6g} 0 {bench.max_step:.3g}
 set wr_singlescale
 set wr_vecnames
 wrdata {name}.txt v(ifp) v(ifn) v(rfp) v(rfn) v(xdut.l1p) v(xdut.l1n)

@@ -52,6 +52,9 @@ def test_trim_schedule_steps_each_bit():
     assert "vt2_3 t2_3_s 0 pwl(0 1.8 1e-06 1.8 1.0001e-06 0)" in text
     assert "vt2_2 t2_2_s 0 pwl(0 0 1e-06 0 1.0001e-06 1.8)" in text
     assert "vt3_4 t3_4_s 0 pwl(0 1.8 1e-06 1.8 1.0001e-06 1.8)" in text
+    # each pin is held behind 100 ohm, as static_trims holds it
+    assert "rt2_3 t2_3_s t2_3 100" in text
+    assert text.count(" 100\n") + text.endswith(" 100") == 10
 
 
 @pytest.mark.parametrize("line", [

@@ -36,6 +36,33 @@ of the time in loading the devices; the linear solver takes about an eighth.
    with the offsets of two draws within 1 uV. A 1 ns largest step in
    `detect` moved its figures (detect_step 0.41 mV at tt) and was dropped.
 
+5. Where the Newton iterations go, on an 80 ns piece of `chain`'s wanted
+   run at tt (`.options acct`): 4,359 time points, 242 of them rejected by
+   the truncation-error control, and 16,872 iterations. abstol 1e-10 or
+   1e-9, vntol 1e-5 and chgtol each changed the iterations by 2 to 3 %. A
+   truncation-error tolerance of 20 (trtol; 7 by default) lets the largest
+   step set every step: no point rejected, 6 % fewer iterations, and the
+   short run that places the tones and the tone run step alike (their LO
+   796.4345 and 796.4327 MHz, against 796.4341 and 796.4632 at the
+   default). Kept for the tuning, the placing runs and the tone runs.
+   A 30 ps largest step with it cut the iterations by 30 %; `chain` at tt
+   gave `cg` 25.12 dB and `fund_rej` 63.8 dB (25.22 and 65.2 dB at 20 ps)
+   in 11.1 CPU-min, but at ss_cold the tone run's LO settled 0.43 MHz above
+   the placing run, the IF landed at 3.70 MHz and the bench failed (a 210 ns
+   window held no whole IF period): `chain` and `compress` keep 20 ps. At
+   40 ps the two runs were 0.8 MHz apart. `top`, whose tone sits at
+   f_LO + 5 MHz and moves the IF one for one with the LO, takes 30 ps in its
+   tuning, its placing run and its readings; with trtol 20 there ngspice
+   stopped at 362 ns ('timestep too small') at the comparator's decision,
+   so the readings keep ngspice's own truncation-error control (xtrtol 7).
+   `top` at tt then made its three decisions right at 28.3 CPU-min (IF
+   40.23, 19.46, 1.15 and 20.08 mV; 37.0 CPU-min in the CI run of
+   c8d8f3b). The trims in `top` are held behind 100 ohm as in every other
+   run instead of through ten kit buffer cells (60 transistors fewer), the
+   LO's unit legs are one instance a leg with m (19 transistors fewer,
+   `lo_vco.spice`), and `comp_offset` ends after seven decisions, within
+   16 uV (0.099 mV sigma at tt, 40 draws, against 0.097 mV).
+
 **Fix.** Partial: the figures of the last clean-clone CI run stand in
 `doc/datasheet.md` (7.1), and what is still over the 300 CPU-min budget in
 `signoff/pending` as `ci_time`.

@@ -9,5 +9,7 @@ reading then holds no whole IF period.
 at 40 ps than between 10 and 20 ps (0.3 % against 0.06 %), and the short
 in-circuit LO run that places the tone had settled to a third frequency.
 
-**Fix.** Every run that tunes, measures or uses the LO keeps the 20 ps largest
-step; `top` saves its CPU by starting its readings 0.2 us sooner instead.
+**Fix.** Every run of a bench that tunes, measures or uses the LO takes the
+same largest step (`Bench.max_step`): 20 ps in `chain` and `compress`,
+and 30 ps in `top` and `top_lsb`, whose tuning, placing run and
+readings then agree (`ci-extraction-cost.md`, attempt 5).
