@@ -325,9 +325,14 @@ it; figures are from the schematic unless marked extracted.
        up to 1 ns in ``comp_offset`` (44 s a draw instead of 97 s). The
        clean-clone CI run of b121d14 took 361.0 CPU-min and 56 min wall,
        and that of c8d8f3b, with ``lo_phase`` drawn at every corner and
-       ``make crossings`` sharing the machine, 387.3 CPU-min and 73 min:
+       ``make crossings`` sharing the machine, 387.3 CPU-min and 73 min.
+       Then ``top`` and ``top_lsb`` at 30 ps in their tuning, placing run
+       and readings, the largest step setting every step of the tone runs,
+       ``top``'s trims behind 100 ohm instead of kit buffer cells, the LO's
+       unit legs as one instance each and seven decisions in
+       ``comp_offset``: the run of 6e0cc26 took 326.3 CPU-min and 53 min,
        still over 300 CPU-min (LR-1); the four ``top`` and ``top_lsb`` runs
-       take about 165 of them.
+       take 125 of them.
      - CPU time printed by ``.ci/run``; ``ci_time`` in ``signoff/pending``;
        ``doc/datasheet.md`` (7.1).
 
@@ -358,7 +363,7 @@ corners and crossings; no whole-circuit run was part of the review.
        and dropped (device bypass, looser tolerances, a 40 ps step, each of
        which moved the simulated LO) are in
        ``doc/notes/ci-extraction-cost.md``; CI of b121d14 took 361.0
-       CPU-min (``doc/datasheet.md``, 7.1).
+       CPU-min and CI of 6e0cc26 326.3 (``doc/datasheet.md``, 7.1).
      - CI time printed by ``.ci/run``; ``ci_time`` in ``signoff/pending``.
    * - LR-2
      - medium

@@ -26,7 +26,7 @@ the LO fundamental is rejected.
 ## Results
 
 The table is `spec/table.md` of `signoff run signoff/harmix.toml`, run whole by
-`.ci/run` in a clean clone of commit c8d8f3b on 2026-12-21 with an empty HOME
+`.ci/run` in a clean clone of commit 6e0cc26 on 2026-12-21 with an empty HOME
 (verdict SIGNOFF OPEN: every row that failed stands in `signoff/pending`).
 Every whole-circuit bench (`chain`, `compress`, `top`, `top_lsb`, `startup`,
 `tia_stb`, `gm`, `core_startup`, `noise`) simulates the drawn cell `mixgm`
@@ -34,19 +34,17 @@ from its extraction, with the other blocks from their schematics; signoff
 labels such a row "met on the schematic" because the other blocks have no
 layout. `doc/datasheet.md` (section 5) gives every row at each corner. Rows
 marked not measured belong to parts not built yet; they and the missed rows
-stand in `signoff/pending` with their reasons. The run took 387.3 CPU-min and
-73 min wall, over the budget of 300 CPU-min (`ci_time` in
-`signoff/pending`); it shared the machine with four runs of `make crossings`
-for most of its length, and the run of the commit before, b121d14, alone on
-the machine, took 361.0 CPU-min and 56 min.
+stand in `signoff/pending` with their reasons. The run took 326.3 CPU-min and
+53 min wall, over the budget of 300 CPU-min (`ci_time` in
+`signoff/pending`).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Conversion gain, 50 ohm port to differential IF at 5 MHz, extracted core (transistors) | at least 20 | 23.288 | dB | ff_hot | 23.288 | 26.506 | met on the schematic |
-| Rejection of a tone 5 MHz above the LO fundamental, nominal devices, mid trim, extracted core (transistors) | at least 35 | 60.905 | dB | ss_cold | 60.905 | 65.489 | met on the schematic |
+| Conversion gain, 50 ohm port to differential IF at 5 MHz, extracted core (transistors) | at least 20 | 23.163 | dB | ff_hot | 23.163 | 26.575 | met on the schematic |
+| Rejection of a tone 5 MHz above the LO fundamental, nominal devices, mid trim, extracted core (transistors) | at least 35 | 60.392 | dB | ss_cold | 60.392 | 66.391 | met on the schematic |
 | Part of 798 to 826 MHz that no coarse code reaches over the control-voltage range (transistors) | at most 0 | 0 | MHz | tt temp=-40 | 0 | 0 | met on the schematic |
-| Gain change at -32 dBm in-band input against small-signal gain, absolute (transistors) | at most 1 | 0.069774 | dB | ss_cold | 0.069774 | 0.069774 | met on the schematic |
-| Total supply power, whole circuit running (transistors) | at most 4.5 | 3.9739 | mW | tt | 3.9739 | 3.9739 | met on the schematic |
+| Gain change at -32 dBm in-band input against small-signal gain, absolute (transistors) | at most 1 | 0.0030537 | dB | ss_cold | 0.0030537 | 0.0030537 | met on the schematic |
+| Total supply power, whole circuit running (transistors) | at most 4.5 | 3.9779 | mW | tt | 3.9779 | 3.9779 | met on the schematic |
 | Fundamental rejection after trim, worst of 40 fixed-seed mismatch draws at each corner (model) | at least 30 |  | dB |  |  |  | not measured |
 | Whole circuit with its sequencer: three better-or-worse decisions on 4-LSB trim steps under the start-up tone, all right (transistors) | at least 3 | 3 |  | tt | 3 | 3 | met on the schematic |
 | Whole circuit with its sequencer: three decisions on 1-LSB trim steps around the optimum, all right (transistors) | at least 3 | 3 |  | tt | 3 | 3 | met on the schematic |
@@ -64,11 +62,11 @@ the machine, took 361.0 CPU-min and 56 min.
 | Transconductance of a path a side at 5 MHz, mid code (transistors) | at least 2 | 2.1046 | mS | ff_hot | 2.1046 | 2.4886 | met |
 | Phase margin of the Gm common-mode loop (transistors) | at least 45 | 69.084 | deg | ff_hot | 69.084 | 84.782 | met |
 | Spread of the mid-code carry step 16 to 15, in LSB (transistors) | at most 0.25 | 0.1274 |  | tt, sigma of 40 samples | 0.1274 | 0.1274 | met |
-| Spread of the phase spacing of quad drives 1 and 2 less 120 deg, fundamental at the gates (transistors) | at most 2 | 0.95828 | deg | ff_hot, sigma of 40 samples | 0.8516 | 0.95828 | met on the schematic |
+| Spread of the phase spacing of quad drives 1 and 2 less 120 deg, fundamental at the gates (transistors) | at most 2 | 1.5153 | deg | ff_hot, sigma of 40 samples | 1.182 | 1.5153 | met on the schematic |
 | Mid-code carry step 16 to 15 of path 2 with nominal devices, in LSB (transistors) | at least 0.75, at most 1.25 | 1.2151 |  | ss_cold | 1.0241 | 1.2151 | met |
 | Core current and common-mode current within 5 % after supply ramps of 1 to 20 us (transistors) | at most 10 | 7.2176 | us | ss_cold tramp=15u | -0.83518 | 7.2176 | met |
 | TIA transimpedance loss at 5 MHz against 10 kHz, with the core as its source (transistors) | at most 2.5 | 1.0003 | dB | ff_hot | 0.85782 | 1.0003 | met on the schematic |
-| Comparator input offset after auto-zero, sigma under mismatch (transistors) | at most 0.3 | 0.096648 | mV | tt, sigma of 40 samples | 0.096648 | 0.096648 | met on the schematic |
+| Comparator input offset after auto-zero, sigma under mismatch (transistors) | at most 0.3 | 0.09906 | mV | tt, sigma of 40 samples | 0.09906 | 0.09906 | met on the schematic |
 | Held-reading change for a 10 % amplitude change at 7 mV, four times the offsets' sigma (transistors) | at least 1.5 | 2.2362 | mV | ff_hot | 2.2362 | 2.8418 | met on the schematic |
 | Held-reading change for a 10 % amplitude change at 30 mV (transistors) | at least 1.5 | 10.113 | mV | ss_cold | 10.113 | 20.419 | met on the schematic |
 | Rectifier and comparator: six decisions on known amplitudes in both orders, all right (transistors) | at least 6 | 6 |  | tt | 6 | 6 | met on the schematic |

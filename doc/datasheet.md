@@ -95,7 +95,7 @@ a CW tone at f_LO + 5 MHz, -22 dBm at the port.
 
 ## 5. Performance
 
-The table below gives the figures of the clean-clone CI run of commit c8d8f3b
+The table below gives the figures of the clean-clone CI run of commit 6e0cc26
 (`.ci/run`, empty HOME; SIGNOFF OPEN with only the rows of `signoff/pending`
 open). "extracted" marks a bench that simulates the drawn cell `mixgm` from
 its extraction, with the other blocks from their schematics; "schematic" marks
@@ -106,25 +106,25 @@ high res and cap) and ff_hot (ff, 1.98 V, 85 C, low res and cap).
 
 | figure | unit | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|---|
-| conversion gain, 50 ohm port to IF (`cg`) | dB | ≥ 20 | 25.22 | 26.51 | 23.29 | `chain`, extracted |
-| rejection of a blocker at f_LO + 5 MHz, mid trim (`fund_rej`) | dB | ≥ 35 | 65.2 | 60.9 | 65.5 | `chain`, extracted |
-| IF at which the chain measured | MHz | | 5.61 | 5.21 | 6.35 | `chain`, extracted |
-| gain change at -32 dBm (`compression`) | dB | ≤ 1 | — | 0.070 | — | `compress`, extracted |
-| supply power, whole circuit (`power`) | mW | ≤ 4.5 | 3.97 | (3.13) | (5.40) | `top`, extracted |
+| conversion gain, 50 ohm port to IF (`cg`) | dB | ≥ 20 | 25.24 | 26.57 | 23.16 | `chain`, extracted |
+| rejection of a blocker at f_LO + 5 MHz, mid trim (`fund_rej`) | dB | ≥ 35 | 63.8 | 60.4 | 66.4 | `chain`, extracted |
+| IF at which the chain measured | MHz | | 5.66 | 5.06 | 6.76 | `chain`, extracted |
+| gain change at -32 dBm (`compression`) | dB | ≤ 1 | — | 0.003 | — | `compress`, extracted |
+| supply power, whole circuit (`power`) | mW | ≤ 4.5 | 3.98 | (3.13) | (5.41) | `top`, extracted |
 | right decisions, 4-LSB steps (`function`) | | ≥ 3 | 3 | 3 | 3 | `top`, extracted |
 | right decisions, 1-LSB steps (`function_lsb`) | | ≥ 3 | 3 | — | — | `top_lsb`, extracted |
 | TIA loop phase margin (`tia_pm`) | deg | ≥ 45 | 86.1 | 89.6 | 90.6 | `tia_stb`, extracted core as source |
-| TIA common-mode loop phase margin (`tia_cm_pm`) | deg | ≥ 45 | 75.0 | 88.2 | 67.2 | `tia_stb`, extracted |
+| TIA common-mode loop phase margin (`tia_cm_pm`) | deg | ≥ 45 | 74.9 | 88.2 | 67.2 | `tia_stb`, extracted |
 | TIA loss at 5 MHz, core as source (`tia_gain`) | dB | ≤ 2.5 | 0.86 | 0.96 | 1.00 | `tia_stb`, extracted |
 | settling after a supply ramp (`startup`) | us | ≤ 10 | 3.41 | 2.73 | 2.82 | `startup`, extracted |
 | core settling after ramps of 1 to 20 us (`core_startup`) | us | ≤ 10 | | 7.22 (worst, 15 us ramp) | | `core_startup`, extracted |
 | LO range uncovered, -40 and 85 C (`lo_range`) | MHz | 0 | 0 | 0 | 0 | `lo_range`, schematic |
-| LO phase spacing at the quads, sigma of 40 (`lo_phase`) | deg | ≤ 2 | 0.85 | 0.94 | 0.96 | `lo_phase`, schematic |
+| LO phase spacing at the quads, sigma of 40 (`lo_phase`) | deg | ≤ 2 | 1.20 | 1.18 | 1.52 | `lo_phase`, schematic |
 | Gm a side at 5 MHz (`gm_5mhz`) | mS | ≥ 2 | 2.28 | 2.49 | 2.10 | `gm`, extracted |
-| Gm common-mode loop phase margin (`gm_cm_pm`) | deg | ≥ 45 | 74.8 | 84.8 | 69.1 | `gm`, extracted |
+| Gm common-mode loop phase margin (`gm_cm_pm`) | deg | ≥ 45 | 74.7 | 84.8 | 69.1 | `gm`, extracted |
 | mid-code carry step, nominal (`gm_carry_nominal`) | LSB | 0.75 to 1.25 | 1.11 | 1.22 | 1.02 | `gm`, extracted |
 | carry step spread, sigma of 40 at tt (`gm_carry`) | LSB | ≤ 0.25 | 0.127 | | | `gm`, extracted |
-| comparator offset after auto-zero, sigma of 40 at tt (`comp_offset`) | mV | ≤ 0.3 | 0.097 | | | `comp_offset`, schematic |
+| comparator offset after auto-zero, sigma of 40 at tt (`comp_offset`) | mV | ≤ 0.3 | 0.099 | | | `comp_offset`, schematic |
 | held-reading change, 10 % at 7 mV (`detect_step`) | mV | ≥ 1.5 | 2.72 | 2.84 | 2.24 | `detect`, schematic |
 | held-reading change, 10 % at 30 mV (`detect_step_large`) | mV | ≥ 1.5 | 15.8 | 10.1 | 20.4 | `detect`, schematic |
 | right decisions on known amplitudes (`detect_decisions`) | | ≥ 6 | 6 | 6 | 6 | `detect`, schematic |
@@ -253,43 +253,44 @@ its operating point (`harmix/margins.py`).
 The whole-circuit benches run on the drawn cell's extraction (350 transistors
 and 1,460 capacitors), which costs about 1.6 times the schematic's CPU
 (`doc/notes/ci-extraction-cost.md`). The table gives the CPU of the clean-clone
-CI run of commit b121d14: each command bench prints its own (`cpu_min`, the
-ngspice runs it started); for the deck benches the table gives the sum of
-their runs' wall times in that run, which had up to eight runs at once on
+CI run of commit 6e0cc26 beside that of b121d14: each command bench prints its
+own (`cpu_min`, the ngspice runs it started); for the deck benches the table
+gives the sum of their runs' wall times, with up to eight runs at once on
 eight cores. The first cut's column is its clean-clone CI run of 0a7e639 on
 the schematic.
 
-| bench | runs | first cut (min) | b121d14 (min) |
-|---|---|---|---|
-| top | 3 corners | 112.3 CPU | 40.2, 41.8, 40.7 CPU (tt, ss_cold, ff_hot) |
-| top_lsb | tt | 36.1 CPU | 41.1 CPU |
-| chain | 3 corners | 87.6 CPU | 19.0, 19.4, 19.3 CPU |
-| compress | ss_cold | 26.6 CPU | 19.1 CPU |
-| startup | 3 corners | 65.8 wall | 7.2, 6.3, 7.7 CPU |
-| comp_offset | 40 draws at tt | | 26 wall |
-| detect | 3 corners | | 20 wall |
-| lo_phase | 40 draws at tt | | 10 wall |
-| core_startup | 3 corners × 5 ramps | | 9 wall |
-| gm | 3 corners and 40 draws at tt | | 9 wall |
-| tia_stb | 3 corners | | 8 wall |
-| lo_range | 3 corners × 2 temperatures | 58.6 wall | 7 wall |
-| noise | 3 corners | | under 1 wall |
-| `signoff/core.toml` | DRC, LVS, extraction, lines, layout fault | | 5 wall |
+| bench | runs | first cut (min) | b121d14 (min) | 6e0cc26 (min) |
+|---|---|---|---|---|
+| top | 3 corners | 112.3 CPU | 40.2, 41.8, 40.7 CPU | 31.9, 27.0, 34.1 CPU (tt, ss_cold, ff_hot) |
+| top_lsb | tt | 36.1 CPU | 41.1 CPU | 31.6 CPU |
+| chain | 3 corners | 87.6 CPU | 19.0, 19.4, 19.3 CPU | 17.9, 17.8, 18.0 CPU |
+| compress | ss_cold | 26.6 CPU | 19.1 CPU | 18.2 CPU |
+| startup | 3 corners | 65.8 wall | 7.2, 6.3, 7.7 CPU | 7.0, 5.9, 7.2 CPU |
+| lo_phase | 40 draws a corner | | 10 wall (tt alone) | 24 wall |
+| detect | 3 corners | | 20 wall | 23 wall |
+| comp_offset | 40 draws at tt | | 26 wall | 21 wall |
+| gm | 3 corners and 40 draws at tt | | 9 wall | 10 wall |
+| tia_stb | 3 corners | | 8 wall | 9 wall |
+| core_startup | 3 corners × 5 ramps | | 9 wall | 8 wall |
+| lo_range | 3 corners × 2 temperatures | 58.6 wall | 7 wall | 7 wall |
+| noise | 3 corners | | under 1 wall | under 1 wall |
+| `signoff/core.toml` | DRC, LVS, extraction, lines, layout fault | | 5 wall | 6 wall |
 
-CI took 361.0 CPU-min and 56 min wall (3388 s) in all, against a budget of
-300 CPU-min; the four whole-circuit runs of `top` and `top_lsb` alone take
-164 CPU-min. The run of the next commit, c8d8f3b, which also draws
-`lo_phase` at ss_cold and ff_hot (80 more draws of about 18 s), took 387.3
-CPU-min and 73 min wall (4364 s) while four runs of `make crossings` shared
-the machine; its command benches printed 19.5 to 19.9 CPU-min for `chain`,
-19.2 for `compress`, 40.8 to 42.5 for `top` and `top_lsb`, and 7.0 to 8.2
-for `startup`. The cuts made and the ones tried and dropped are listed in
-`doc/notes/ci-extraction-cost.md`: shorter settling of the tone runs and of
-the first reading (0.15 us after the tone, where the IF amplitude is within
-0.5 %), a coarser LO tuning, the ring alone in the start-up run, `lo_range` on
-the band's codes, and steps of up to 1 ns in `comp_offset`; device bypass,
-looser tolerances and a 40 ps largest step moved the simulated LO and were
-dropped. The overrun stands in `signoff/pending` as `ci_time`.
+CI of 6e0cc26 took 326.3 CPU-min and 53 min wall (3182 s) in all, against a
+budget of 300 CPU-min (361.0 CPU-min and 56 min for b121d14; 387.3 and 73 min
+for c8d8f3b, which drew `lo_phase` at every corner while `make crossings`
+shared the machine). `top` and `top_lsb` take 30 ps steps in their tuning,
+their placing run and their readings, `chain` and `compress` let the 20 ps
+largest step set every step of their tuning and tone runs, the trims of `top`
+are held behind 100 ohm rather than through ten kit buffer cells, the LO's
+unit legs are one instance each, and `comp_offset` ends after seven
+decisions. A run takes more CPU with more runs beside it: `top` at tt
+printed 28.3 CPU-min with three other runs on the machine and 31.9 in CI,
+with eight. The cuts made and the ones tried and dropped are listed in
+`doc/notes/ci-extraction-cost.md`; device bypass, looser tolerances, a 40 ps
+largest step everywhere and 30 ps in `chain` moved the simulated LO between
+the run that places the tones and the tone run, and were dropped. The overrun
+stands in `signoff/pending` as `ci_time`.
 
 ### 7.2 Crossings
 

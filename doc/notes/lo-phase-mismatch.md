@@ -36,3 +36,12 @@ lo_range waits up to 115 ns at 85 C.
 Two changes were tried and dropped. Main and cross-pair nfets at L 0.25 um (W/L kept) slowed the ring from
 800 to 508 MHz at tt on the same code. Mirrors of 1:1, to speed the bias lines, took 2.86 mW at tt at
 772 MHz, over the 2.8 mW allowed.
+
+The unit legs of the starving reference later became one instance a leg, with m and mult (the kit divides
+a device's mismatch by the square root of mult, as for that many units drawn apart), which changed which
+random numbers each ring device draws. lo_phase then read 1.20, 1.18 and 1.52 deg on spacing 2-1 at tt,
+ss_cold and ff_hot (clean-clone CI run of 6e0cc26). At ff_hot with 120 samples, the netlist before the change
+read 1.14, 1.12 and 1.11 deg on the three spacings, the same netlist with its unit legs moved to the end of
+the subcircuit (no device changed) 1.33, 1.39 and 1.19 deg, and the netlist with one instance a leg 1.41,
+1.21 and 1.19 deg. The figure moves by about 15 % with the assignment of the draws alone, and the change of
+the legs moves it no more than that.
