@@ -17,7 +17,7 @@ CROSSINGS       := ss_cold_hv ff_hot_lv ss_rc_low ff_rc_high
 CROSSING_BENCHES := gm tia_stb detect core_startup lo_range chain
 JOBS            ?= 4
 
-.PHONY: all env logic layout test signoff check crossings $(BENCHES)
+.PHONY: all env logic cal flow layout test signoff check crossings $(BENCHES)
 
 all: env logic layout
 
@@ -35,6 +35,24 @@ logic: build/logic/seq.vvp
 build/logic/seq.vvp: logic/seq.sv logic/seq_cosim.sv
 	mkdir -p build/logic
 	iverilog -g2012 -o $@ $^
+
+# trim logic: self-checking bench and reset test in Icarus
+CAL_RTL := logic/cal.sv logic/seq.sv logic/cal_top.sv
+
+cal: build/logic/cal_tb.vvp build/logic/cal_reset_tb.vvp
+	bash logic/bench.sh
+
+build/logic/cal_tb.vvp: $(CAL_RTL) logic/cal_tb.sv
+	mkdir -p build/logic
+	iverilog -g2012 -o $@ $^
+
+build/logic/cal_reset_tb.vvp: $(CAL_RTL) logic/cal_reset_tb.sv
+	mkdir -p build/logic
+	iverilog -g2012 -o $@ $^
+
+# trim logic through the stock OpenROAD flow, on one core unless NUM_CORES is set
+flow: env
+	bash flow/run.sh
 
 # drawn core from the kit's device generators
 layout: build/layout/mixgm.gds

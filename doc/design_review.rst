@@ -31,8 +31,10 @@ stands in ``signoff/pending``.
      - The best reading stays held; each new reading goes to the other cap;
        a trial that is not better returns to the best code.
      - ``logic/seq.sv`` (new reading on the cap that does not hold the best);
-       ``top`` and ``top_lsb`` decisions; cal logic bench and ``model_trim``
-       *to come*.
+       ``top`` and ``top_lsb`` decisions; the ``logic`` bench's case of a
+       rejected step followed by a path change (``logic/cal_tb.sv``, path 3
+       compared with the best reading of path 2, not the rejected one);
+       ``model_trim`` *to come*.
    * - DR-2
      - high
      - A two-order compare with 2 mV comparator offset ties on the hardest
@@ -166,8 +168,10 @@ was followed to a run or a rule; the table gives the state of each.
        and ring have settled, finds no better trial and stops at (16,16).
      - The cal logic takes a start input from the user and waits at least
        10 us after enable; an early start is a case of its logic bench.
-     - cal logic and its bench *to come* (``harmix:spec:logic_bench``
-       pending).
+     - ``logic/cal.sv`` holds its search until 400 clock cycles (10 us) after
+       reset release and keeps a start that comes early; the ``logic``
+       bench's early, late and missing starts (``logic/cal_tb.sv``), with
+       no reading or code moving within the wait.
    * - P2-4
      - high
      - Gain and rejection are measured on the schematic core, whose three

@@ -14,7 +14,9 @@ module seq (
   output logic cmp_clk,
   output logic dump,
   output logic better,
-  output logic valid
+  output logic valid,
+  output logic frame_end,
+  output logic new_better
 );
 
   // frame of 16 cycles
@@ -38,8 +40,11 @@ module seq (
 
   // q is high when ha > hb, and a held reading falls as the IF amplitude rises:
   // a new reading is better (a smaller residual) when it is the higher one
-  logic new_better;
   assign new_better = new_b ? ~q : q;
+
+  // a search changes its codes on the frame's last edge, with the decision,
+  // so that every code settles the full four cycles
+  assign frame_end = (cycle == DUMP);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin

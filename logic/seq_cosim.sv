@@ -13,6 +13,7 @@ module seq_cosim (
 
   logic clk, rst_n, q;
   logic step, integrate, hold_a, hold_b, az, cmp_clk, dump, better, valid;
+  logic frame_end, new_better;
 
   assign {clk, rst_n, q} = inputs;
   assign outputs = {step, integrate, hold_a, hold_b, az, cmp_clk, dump, better, valid};

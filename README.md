@@ -105,6 +105,12 @@ chain` and the other bench names (`make top`, `make lo_range`, ...) run one
 bench at one corner. `make crossings` runs each block's shortest bench and the
 chain at the crossing corners of `crossings/crossings.toml`, outside CI.
 
+The trim logic has two targets of its own. `make cal` runs its self-checking
+testbench and its reset test in Icarus, and `make flow` takes it through the
+OpenROAD flow scripts under `$FLOW_HOME` (sky130hd, slow and fast corners) in
+`build/flow`, on one core unless `NUM_CORES` is set. The tables of mismatch
+draws that the testbench reads are written by `tests/cases/make_cal_tables.py`.
+
 ## Contents
 
 The table below lists where each part lies.
@@ -113,9 +119,10 @@ The table below lists where each part lies.
 |---|---|
 | `circuits/` | one SPICE subcircuit a block; `mixgm.spice` is the drawn cell (quads and Gm), `core.spice` wraps it, and `harmix.spice` wires the blocks with estimated wire loads |
 | `layout/` | `mixgm.tcl`, the Magic script that draws the core cell from the kit's device generators |
-| `logic/` | the reading sequencer (`seq.sv`) and its one-vector wrapper for ngspice's d_cosim |
+| `logic/` | the reading sequencer (`seq.sv`) and its one-vector wrapper for ngspice's d_cosim, the trim search (`cal.sv`, with `cal_top.sv` joining the two), and their testbenches |
+| `flow/` | the OpenROAD flow settings, constraints and script of the trim logic |
 | `benches/` | ngspice decks and the command benches that tune the LO and run the whole circuit |
-| `harmix/` | measurement code: tone amplitude, LO frequency and phase, LO tuning, decisions, settling, margins |
+| `harmix/` | measurement code: tone amplitude, LO frequency and phase, LO tuning, decisions, settling, margins, the flow's slack and violations |
 | `signoff/` | the sign-off configurations (`harmix.toml`, and `core.toml` for the drawn cell), the locked limits and the pending list |
 | `crossings/` | the main configuration with the crossing corners added, for `make crossings` |
 | `doc/` | datasheet with its plots and their generators (`plots.py`, `layout_plot.py`), design review table and notes on design failures |

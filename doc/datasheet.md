@@ -192,6 +192,7 @@ together at the first decision. Drawn by `doc/plots.py`.
 | comparator | `circuits/comp.spice` | pfet preamp with its offset stored on az, input selector with a charge-returning mirror copy, second stage, StrongARM and SR latch | bias 5 uA in |
 | bias | `circuits/bias.spice` | beta multiplier of a standard and a low-Vt nfet of equal size, low-Vt pfet mirror, kick start-up, four 5 uA outputs with L 2 um | four 5 uA outputs |
 | sequencer | `logic/seq.sv` | 40 MHz, 16 cycles a reading, best-cap bookkeeping; run in ngspice through d_cosim and the kit's buffer cells | digital |
+| trim search | `logic/cal.sv`, `logic/cal_top.sv` | coordinate descent on trims 2 and 3 from mid code, driving the sequencer; routed on sky130hd (section 6.2) | digital |
 
 The reasons for each size stand in comments beside the devices; the design
 failures met while sizing them are in `doc/notes/`.
@@ -224,6 +225,46 @@ within 2 fF of each other.
 The drawn core, metal 1 and 2 with the devices below them, from
 `build/layout/mixgm.gds`. Drawn by `doc/layout_plot.py`.
 
+### 6.2 Trim logic
+
+`cal_top` joins the trim search (`logic/cal.sv`) and the reading sequencer
+(`logic/seq.sv`) behind a two-stage reset synchroniser. Its ports are listed
+below.
+
+| port | direction | function |
+|---|---|---|
+| clk | input | 40 MHz |
+| rst_n | input | asynchronous reset, active low; released on the clock |
+| start | input | asserted by the user once the start-up tone is present; an early start is kept |
+| q | input | comparator decision |
+| trim2[4:0], trim3[4:0] | output | gain trims of paths 2 and 3, mid code 16 out of reset |
+| int, dump, hold_a, hold_b, az, cmp_clk | output | detector controls (section 4.2) |
+| done | output | high once the search has ended, codes held |
+
+The search waits 400 cycles (10 us) after reset release, then for start, and
+only then releases the sequencer, so that its first reading, which it holds
+as the best, is taken with the tone present. The first reading is of the mid
+codes. Path 2 then steps up by one code while each reading is better; if its
+first step up is not better, the path returns to its best code and steps
+down while better. A trial that is not better always returns to the best
+code, whose reading stays held. Path 3 follows in the same way, and a round
+of both paths repeats until a round changes nothing or eight rounds have
+passed, when done rises. A step that would leave 0 to 31 is not tried. New
+codes are applied on the last edge of a reading, with the sequencer's
+decision, so every trial settles four cycles.
+
+The stock OpenROAD flow (`flow/run.sh`, sky130hd, 40 MHz, the slow
+ss_n40C_1v60 and fast ff_n40C_1v95 Liberty corners, 5 % derate) routes it as
+given in the table below; the figures come from the `flow` bench in the
+clean-clone CI run named in section 5.
+
+| figure | limit | value |
+|---|---|---|
+| worst setup slack, slow and fast (`flow_setup`) | ≥ 0 ns | FLOW_SETUP ns |
+| worst hold slack, slow and fast (`flow_hold`) | ≥ 0 ns | FLOW_HOLD ns |
+| routing DRC and antenna violations (`flow_drc`) | 0 | FLOW_DRC |
+| standard cells, tap cells not counted | | FLOW_CELLS |
+
 ## 7. Verification
 
 Each bench lies under `benches/` and is registered in `signoff/harmix.toml`;
@@ -244,9 +285,21 @@ Each bench lies under `benches/` and is registered in `signoff/harmix.toml`;
 | `gm` | deck | Gm transconductance at 5 MHz, its common-mode loop's margin, the carry step under mismatch |
 | `comp_offset` | deck | comparator offset after auto-zero, under mismatch |
 | `detect` | deck | rectifier and hold: step resolution, droop, A/B mismatch, DC-step rejection |
+| `logic` | command | the trim logic's self-checking testbench in Icarus (`logic/cal_tb.sv`: a rejected step before a path change, early, late and missing starts, nulls at codes 0 and 31, a comparator stuck at either value, every trial better, three tables of draws) and its reset test (`logic/cal_reset_tb.sv`) |
+| `flow` | command | the trim logic through the stock OpenROAD flow; worst slack of the two corners and routing violations |
 
 Each whole-circuit run prints the Vds − Vdsat margin of every current source at
 its operating point (`harmix/margins.py`).
+
+Each planted fault is a patch in `tests/faults/` that signoff applies to a copy
+of the project; the row named beside it must then fail. The table below lists
+them.
+
+| patch | slip | caught by |
+|---|---|---|
+| `long_lo_line.patch` | the LO line of path 2 runs 60 um past the drawn cell | `lo_lines` (`signoff/core.toml`) |
+| `swapped_trim_bits.patch` | bits 3 and 4 of the path 2 trim swapped where `core.spice` wires the drawn cell | `gm_carry_nominal` |
+| `cal_code_wrap.patch` | the search's +1 step loses its range check, so code 31 steps on to 0 | `logic_bench` |
 
 ### 7.1 CPU time
 
@@ -344,8 +397,9 @@ crossings in single runs, but was not run through CI at this release.
 with its reason and best figure; CI prints it. In short, at this release:
 
 - not built yet: the phasor model (`model_cg`, `trim`, the stretch row
-  `h5_rej`), the calibration logic with its start input, bench, reset test and
-  OpenROAD flow, and the planted faults in the model and the logic;
+  `h5_rej`) and the planted fault that moves a figure of the model; the
+  testbench reads tables of draws written by `tests/cases/make_cal_tables.py`
+  until `model_trim` writes them;
 - CI time over its 300 CPU-min budget (`ci_time`, section 7.1);
 - the A/B difference of the hold caps at the ss_cold_hv crossing
   (`crossing_detect_ab`, 0.45 mV against 0.3 mV, section 7.2);
