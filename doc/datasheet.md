@@ -260,10 +260,10 @@ clean-clone CI run named in section 5.
 
 | figure | limit | value |
 |---|---|---|
-| worst setup slack, slow and fast (`flow_setup`) | ≥ 0 ns | FLOW_SETUP ns |
-| worst hold slack, slow and fast (`flow_hold`) | ≥ 0 ns | FLOW_HOLD ns |
-| routing DRC and antenna violations (`flow_drc`) | 0 | FLOW_DRC |
-| standard cells, tap cells not counted | | FLOW_CELLS |
+| worst setup slack, slow and fast (`flow_setup`) | ≥ 0 ns | 14.72 ns |
+| worst hold slack, slow and fast (`flow_hold`) | ≥ 0 ns | 0.122 ns |
+| routing DRC and antenna violations (`flow_drc`) | 0 | 0 |
+| standard cells, tap cells not counted | | 353 |
 
 ## 7. Verification
 
