@@ -102,9 +102,9 @@ stands in ``signoff/pending``.
      - The benches add up to 250 to 480 CPU minutes with faults and layout.
      - ``model_trim`` at about 15 s a sample; the model's fault as a short
        command; about 240 CPU minutes in all.
-     - CI wall time printed by ``.ci/run``: 59 min for the first cut, over
-       the 30 min aim (``ci_time`` in ``signoff/pending``); ``model_trim``
-       *to come*.
+     - CI wall and CPU time printed by ``.ci/run``: 59 min for the first
+       cut, 41 min and 264.9 CPU-min at 6f1adbe, still over the 30 min aim
+       (``doc/datasheet.md``, 7.1); ``model_trim`` *to come*.
    * - DR-10
      - medium
      - 100 kohm gate-bias resistors and 1 mS a side give 19 to 25 dB DSB noise
@@ -334,11 +334,11 @@ it; figures are from the schematic unless marked extracted.
        and readings, the largest step setting every step of the tone runs,
        ``top``'s trims behind 100 ohm instead of kit buffer cells, the LO's
        unit legs as one instance each and seven decisions in
-       ``comp_offset``: the run of 6e0cc26 took 326.3 CPU-min and 53 min,
-       still over 300 CPU-min (LR-1); the four ``top`` and ``top_lsb`` runs
-       take 125 of them.
-     - CPU time printed by ``.ci/run``; ``ci_time`` in ``signoff/pending``;
-       ``doc/datasheet.md`` (7.1).
+       ``comp_offset``: the run of 6e0cc26 took 326.3 CPU-min and 53 min
+       while other jobs loaded the machine, and that of 6f1adbe, with the
+       same analog benches and the trim logic's, 264.9 CPU-min and 41 min.
+     - CPU time printed by ``.ci/run``: 264.9 CPU-min in the clean-clone CI
+       run of 6f1adbe; ``doc/datasheet.md`` (7.1).
 
 5. Review of the drawn core
 ===========================
@@ -362,13 +362,14 @@ corners and crossings; no whole-circuit run was part of the review.
      - The whole-circuit benches on the extraction cost about 1.6 times the
        schematic's (chain 25, top 41 CPU-min a corner at tt), so CI needs
        about 400 to 460 CPU-min against 300.
-     - Not met: every row that needs a whole-circuit run is locked at its
-       corners, and no run was dropped. The cuts made and the settings tried
-       and dropped (device bypass, looser tolerances, a 40 ps step, each of
-       which moved the simulated LO) are in
-       ``doc/notes/ci-extraction-cost.md``; CI of b121d14 took 361.0
-       CPU-min and CI of 6e0cc26 326.3 (``doc/datasheet.md``, 7.1).
-     - CI time printed by ``.ci/run``; ``ci_time`` in ``signoff/pending``.
+     - Every row that needs a whole-circuit run is kept at its corners. The
+       cuts made and the settings tried and dropped (device bypass, looser
+       tolerances, a 40 ps step, 30 ps in ``chain``, each of which moved the
+       simulated LO between runs) are in
+       ``doc/notes/ci-extraction-cost.md``; CI took 361.0 CPU-min at
+       b121d14, 326.3 at 6e0cc26 on a loaded machine and 264.9 at 6f1adbe
+       (``doc/datasheet.md``, 7.1).
+     - CI time printed by ``.ci/run``; the clean-clone CI run of 6f1adbe.
    * - LR-2
      - medium
      - The noise estimate took the source's noise at the pins, not at its

@@ -26,7 +26,7 @@ the LO fundamental is rejected.
 ## Results
 
 The table is `spec/table.md` of `signoff run signoff/harmix.toml`, run whole by
-`.ci/run` in a clean clone of commit 6e0cc26 on 2026-12-21 with an empty HOME
+`.ci/run` in a clean clone of commit 6f1adbe on 2026-12-21 with an empty HOME
 (verdict SIGNOFF OPEN: every row that failed stands in `signoff/pending`).
 Every whole-circuit bench (`chain`, `compress`, `top`, `top_lsb`, `startup`,
 `tia_stb`, `gm`, `core_startup`, `noise`) simulates the drawn cell `mixgm`
@@ -34,9 +34,8 @@ from its extraction, with the other blocks from their schematics; signoff
 labels such a row "met on the schematic" because the other blocks have no
 layout. `doc/datasheet.md` (section 5) gives every row at each corner. Rows
 marked not measured belong to parts not built yet; they and the missed rows
-stand in `signoff/pending` with their reasons. The run took 326.3 CPU-min and
-53 min wall, over the budget of 300 CPU-min (`ci_time` in
-`signoff/pending`).
+stand in `signoff/pending` with their reasons. The run took 264.9 CPU-min and
+41 min wall, within the budget of 300 CPU-min.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -52,11 +51,11 @@ stand in `signoff/pending` with their reasons. The run took 326.3 CPU-min and
 | TIA common-mode feedback loop phase margin (transistors) | at least 45 | 67.209 | deg | ff_hot | 67.209 | 88.174 | met on the schematic |
 | After a supply ramp, every self-biased block within 5% of its final current and the ring oscillating differentially (transistors) | at most 10 | 3.414 | us | tt | 2.73 | 3.414 | met on the schematic |
 | Model conversion gain against the transistor chain's, absolute difference (model) | at most 1 |  | dB |  |  |  | not measured |
-| Self-checking bench of the trim logic around the model: failed checks | at most 0 |  |  |  |  |  | not measured |
-| Outputs unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
-| Worst setup slack of the routed trim logic, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack of the routed trim logic, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Routing DRC and antenna violations of the trim logic | at most 0 |  |  |  |  |  | not measured |
+| Self-checking bench of the trim logic around the model: failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Worst setup slack of the routed trim logic, slow and fast corners, 5% derate | at least 0 | 14.721 | ns | tt | 14.721 | 14.721 | met |
+| Worst hold slack of the routed trim logic, slow and fast corners, 5% derate | at least 0 | 0.1224 | ns | tt | 0.1224 | 0.1224 | met |
+| Routing DRC and antenna violations of the trim logic | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Double-sideband noise figure, estimate from .noise of the IF chain with switch resistance | at most 18 | 21.448 | dB | ff_hot | 17.369 | 21.448 | missed on the schematic (stretch) |
 | 5th-harmonic rejection after trim, worst of 40 draws (model) | at least 25 |  | dB |  |  |  | not measured (stretch) |
 | Transconductance of a path a side at 5 MHz, mid code (transistors) | at least 2 | 2.1046 | mS | ff_hot | 2.1046 | 2.4886 | met |

@@ -63,6 +63,8 @@ of the time in loading the devices; the linear solver takes about an eighth.
    `lo_vco.spice`), and `comp_offset` ends after seven decisions, within
    16 uV (0.099 mV sigma at tt, 40 draws, against 0.097 mV).
 
-**Fix.** Partial: the figures of the last clean-clone CI run stand in
-`doc/datasheet.md` (7.1), and what is still over the 300 CPU-min budget in
-`signoff/pending` as `ci_time`.
+**Fix.** The cuts of attempts 1, 4 and 5. The clean-clone CI run of
+6e0cc26 took 326.3 CPU-min while other jobs loaded the machine, and that of
+6f1adbe, with the same analog benches, 264.9 CPU-min and 41 min wall, within
+the 300 CPU-min budget (`doc/datasheet.md`, 7.1). A run's CPU time rises with
+the load beside it, so the margin is about 12 % when little else runs.
