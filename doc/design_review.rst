@@ -103,7 +103,8 @@ stands in ``signoff/pending``.
      - ``model_trim`` at about 15 s a sample; the model's fault as a short
        command; about 240 CPU minutes in all.
      - CI wall and CPU time printed by ``.ci/run``: 59 min for the first
-       cut, 41 min and 264.9 CPU-min at 6f1adbe, still over the 30 min aim
+       cut, 41 to 50 min and 264.9 to 324.3 CPU-min at 6f1adbe and 47ed983,
+       over the 30 min aim
        (``doc/datasheet.md``, 7.1); ``model_trim`` *to come*.
    * - DR-10
      - medium
@@ -335,10 +336,11 @@ it; figures are from the schematic unless marked extracted.
        ``top``'s trims behind 100 ohm instead of kit buffer cells, the LO's
        unit legs as one instance each and seven decisions in
        ``comp_offset``: the run of 6e0cc26 took 326.3 CPU-min and 53 min
-       while other jobs loaded the machine, and that of 6f1adbe, with the
-       same analog benches and the trim logic's, 264.9 CPU-min and 41 min.
-     - CPU time printed by ``.ci/run``: 264.9 CPU-min in the clean-clone CI
-       run of 6f1adbe; ``doc/datasheet.md`` (7.1).
+       while other jobs loaded the machine, that of 6f1adbe, with the same
+       analog benches and the trim logic's, 264.9 CPU-min and 41 min, and
+       that of 47ed983 324.3 CPU-min and 50 min: not held reliably (LR-1).
+     - CPU time printed by ``.ci/run``; ``ci_time`` in ``signoff/pending``;
+       ``doc/datasheet.md`` (7.1).
 
 5. Review of the drawn core
 ===========================
@@ -367,9 +369,9 @@ corners and crossings; no whole-circuit run was part of the review.
        tolerances, a 40 ps step, 30 ps in ``chain``, each of which moved the
        simulated LO between runs) are in
        ``doc/notes/ci-extraction-cost.md``; CI took 361.0 CPU-min at
-       b121d14, 326.3 at 6e0cc26 on a loaded machine and 264.9 at 6f1adbe
-       (``doc/datasheet.md``, 7.1).
-     - CI time printed by ``.ci/run``; the clean-clone CI run of 6f1adbe.
+       b121d14, 326.3 at 6e0cc26, 264.9 at 6f1adbe and 324.3 at 47ed983
+       (``doc/datasheet.md``, 7.1): not met in every run.
+     - CI time printed by ``.ci/run``; ``ci_time`` in ``signoff/pending``.
    * - LR-2
      - medium
      - The noise estimate took the source's noise at the pins, not at its

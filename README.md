@@ -26,7 +26,7 @@ the LO fundamental is rejected.
 ## Results
 
 The table is `spec/table.md` of `signoff run signoff/harmix.toml`, run whole by
-`.ci/run` in a clean clone of commit 6f1adbe on 2026-12-21 with an empty HOME
+`.ci/run` in a clean clone of commit 47ed983 on 2026-12-21 with an empty HOME
 (verdict SIGNOFF OPEN: every row that failed stands in `signoff/pending`).
 Every whole-circuit bench (`chain`, `compress`, `top`, `top_lsb`, `startup`,
 `tia_stb`, `gm`, `core_startup`, `noise`) simulates the drawn cell `mixgm`
@@ -34,8 +34,9 @@ from its extraction, with the other blocks from their schematics; signoff
 labels such a row "met on the schematic" because the other blocks have no
 layout. `doc/datasheet.md` (section 5) gives every row at each corner. Rows
 marked not measured belong to parts not built yet; they and the missed rows
-stand in `signoff/pending` with their reasons. The run took 264.9 CPU-min and
-41 min wall, within the budget of 300 CPU-min.
+stand in `signoff/pending` with their reasons. The run took 324.3 CPU-min and
+50 min wall, over the budget of 300 CPU-min; the run of 6f1adbe, with the same
+benches, took 264.9 CPU-min and 41 min (`ci_time` in `signoff/pending`).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|

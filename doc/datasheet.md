@@ -95,7 +95,7 @@ a CW tone at f_LO + 5 MHz, -22 dBm at the port.
 
 ## 5. Performance
 
-The table below gives the figures of the clean-clone CI run of commit 6f1adbe
+The table below gives the figures of the clean-clone CI run of commit 47ed983 (those of 6f1adbe are the same)
 (`.ci/run`, empty HOME; SIGNOFF OPEN with only the rows of `signoff/pending`
 open). "extracted" marks a bench that simulates the drawn cell `mixgm` from
 its extraction, with the other blocks from their schematics; "schematic" marks
@@ -338,12 +338,12 @@ schematic.
 | `signoff/core.toml` | DRC, LVS, extraction, lines, layout fault | | 6 wall | 5 wall |
 
 CI of 6f1adbe took 264.9 CPU-min and 41 min wall (2478 s) in all, within the
-budget of 300 CPU-min. Its analog benches are those of 6e0cc26, which took
-326.3 CPU-min and 53 min while other jobs loaded the machine; the same runs
-print more CPU when more runs share it (`top` at tt printed 28.3 CPU-min with
-three other runs, 31.9 in the run of 6e0cc26 and 26.4 in that of 6f1adbe,
-which shared the machine with at most two other simulations in its first 20
-minutes), so the budget holds with about 12 % to spare when little else runs.
+budget of 300 CPU-min, but the run of 47ed983, with the same benches and
+nothing else on the machine, took 324.3 CPU-min and 50 min (2977 s), and that
+of 6e0cc26 326.3 CPU-min and 53 min. The same runs print up to a fifth more
+CPU from one CI run to the next (`top` at tt printed 26.4 CPU-min in the run of
+6f1adbe and 31.9 in that of 6e0cc26), so the budget is not held reliably and
+stands in `signoff/pending` as `ci_time`.
 Earlier runs took 361.0 CPU-min (b121d14) and 387.3 (c8d8f3b, with `make
 crossings` sharing the machine). `top` and `top_lsb` take 30 ps steps in their
 tuning, their placing run and their readings, `chain` and `compress` let the
@@ -410,6 +410,8 @@ with its reason and best figure; CI prints it. In short, at this release:
   `h5_rej`) and the planted fault that moves a figure of the model; the
   testbench reads tables of draws written by `tests/cases/make_cal_tables.py`
   until `model_trim` writes them;
+- CI time, 264.9 to 324.3 CPU-min from one run to the next against 300
+  (`ci_time`, section 7.1);
 - the A/B difference of the hold caps at the ss_cold_hv crossing
   (`crossing_detect_ab`, 0.45 mV against 0.3 mV, section 7.2);
 - the rectifier's reading after a 20 mV DC step (`detect_dc_step`), 1.87 to

@@ -63,8 +63,8 @@ of the time in loading the devices; the linear solver takes about an eighth.
    `lo_vco.spice`), and `comp_offset` ends after seven decisions, within
    16 uV (0.099 mV sigma at tt, 40 draws, against 0.097 mV).
 
-**Fix.** The cuts of attempts 1, 4 and 5. The clean-clone CI run of
-6e0cc26 took 326.3 CPU-min while other jobs loaded the machine, and that of
-6f1adbe, with the same analog benches, 264.9 CPU-min and 41 min wall, within
-the 300 CPU-min budget (`doc/datasheet.md`, 7.1). A run's CPU time rises with
-the load beside it, so the margin is about 12 % when little else runs.
+**Fix.** Partial: the cuts of attempts 1, 4 and 5. The clean-clone CI runs
+of 6e0cc26, 6f1adbe and 47ed983, with the same analog benches, took 326.3,
+264.9 and 324.3 CPU-min (`doc/datasheet.md`, 7.1): the budget of 300 CPU-min
+is met in some runs and not in others, and stands in `signoff/pending` as
+`ci_time`.
