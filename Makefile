@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIG  := signoff/harmix.toml
 PDK_ROOT ?= /opt/pdk
 CORNER  ?= tt
-BENCHES := chain compress lo_range lo_phase top top_lsb tia_stb startup core_startup gm comp_offset detect noise
+BENCHES := chain compress lo_range lo_phase top top_lsb tia_stb startup core_startup gm comp_offset detect noise model_cg model_codes model_trim
 
 VENV    := build/venv
 

@@ -2,12 +2,14 @@
 # plots.py    the datasheet's curves, drawn from sign-off run folders
 # ----------------------------------------------------------------------------
 #
-# Generator of doc/lo_range.png, doc/startup.png and doc/top.png. Each plot is
-# drawn from the files that one bench left in its run folder:
+# Generator of doc/lo_range.png, doc/startup.png, doc/top.png and
+# doc/trim.png. Each plot is drawn from the files that one bench left in its
+# run folders:
 #
 #   python3 doc/plots.py lo_range RUN_A RUN_B   (lo_range post.log at two temperatures)
 #   python3 doc/plots.py startup RUN            (startup_fast.txt)
 #   python3 doc/plots.py top RUN                (top.txt of the 4-LSB sequence)
+#   python3 doc/plots.py trim BENCH             (command.log of every model_trim sample)
 #
 # It needs matplotlib (pip install -e ".[plot]"); a missing or garbled file
 # stops it with a message and exit status 1.
@@ -86,9 +88,48 @@ def plot_top(pyplot, folder):
     return finish(figure, lower, "time (us)", "V")
 
 
+SAMPLE = re.compile(r"^(\w+?)_sample_\d+$")
+FIGURE = re.compile(r"^(rej_before_db|rej_after_db) = ([-+0-9.eE]+)\s*$", re.MULTILINE)
+
+
+def trim_draws(folder):
+    """Rejection before and after trim of every sample, by corner, from the
+    command logs of a model_trim bench folder."""
+    draws = {}
+    for log in sorted(Path(folder).glob("*/command.log")):
+        match = SAMPLE.match(log.parent.name)
+        if not match:
+            continue
+        figures = dict(FIGURE.findall(log.read_text(errors="replace")))
+        if len(figures) != 2:
+            raise MeasurementError(f"{log}: no rej_before_db and rej_after_db")
+        draws.setdefault(match.group(1), []).append((float(figures["rej_before_db"]),
+                                                     float(figures["rej_after_db"])))
+    if not draws:
+        raise MeasurementError(f"{folder}: no model_trim samples")
+    return draws
+
+
+def plot_trim(pyplot, folder):
+    draws = trim_draws(folder)
+    figure, axes = pyplot.subplots(len(draws), 1, figsize=(5, 1.6 + 1.3 * len(draws)), dpi=100,
+                                   sharex=True, squeeze=False)
+    bins = np.arange(15, 75, 2.5)
+    for row, (corner, values) in zip(axes[:, 0], sorted(draws.items())):
+        values = np.array(values)
+        row.hist(values[:, 0], bins=bins, alpha=0.6, label="mid code")
+        row.hist(values[:, 1], bins=bins, alpha=0.6, label="after the search")
+        row.axvline(30, color="k", lw=0.8, ls="--")
+        row.set_ylabel(f"{corner}\ndraws")
+        row.legend(fontsize=7)
+        row.grid(alpha=0.3)
+    axes[-1, 0].set_xlabel("fundamental rejection (dB)")
+    return figure
+
+
 def main(arguments):
-    if len(arguments) < 2 or arguments[0] not in ("lo_range", "startup", "top"):
-        raise MeasurementError("usage: plots.py lo_range RUN_A RUN_B | startup RUN | top RUN")
+    if len(arguments) < 2 or arguments[0] not in ("lo_range", "startup", "top", "trim"):
+        raise MeasurementError("usage: plots.py lo_range RUN_A RUN_B | startup RUN | top RUN | trim BENCH")
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
@@ -98,7 +139,7 @@ def main(arguments):
             raise MeasurementError("lo_range takes two run folders")
         figure = plot_lo_range(pyplot, folders)
     else:
-        figure = {"startup": plot_startup, "top": plot_top}[kind](pyplot, folders[0])
+        figure = {"startup": plot_startup, "top": plot_top, "trim": plot_trim}[kind](pyplot, folders[0])
     figure.tight_layout()
     figure.savefig(OUT / f"{kind}.png")
     print(f"wrote {OUT / f'{kind}.png'}")

@@ -38,6 +38,9 @@ module cal_tb;
 
   real     amplitude [0:CODES * CODES - 1];
   real     offset;
+  real     dc2 [0:CODES - 1];
+  real     dc3 [0:CODES - 1];
+  real     dc_step;
   answer_t answer;
 
   function automatic real gain(input real scale, input int code);
@@ -55,6 +58,15 @@ module cal_tb;
         amplitude[c2 * CODES + c3] = $sqrt(x * x + y * y);
       end
     offset = 0.0;
+    no_dc();
+  endtask
+
+  task automatic no_dc();
+    foreach (dc2[code]) begin
+      dc2[code] = 0.0;
+      dc3[code] = 0.0;
+    end
+    dc_step = 0.0;
   endtask
 
   // Table of one draw, in plain text. Blank lines and lines that start with
@@ -62,21 +74,36 @@ module cal_tb;
   // one line 'C2 C3 AMPLITUDE' for each of the 1024 code pairs (0 to 31, any
   // order) gives the residual amplitude at the IF for those codes. Amplitude
   // and offset are in units of path 1's own amplitude, and a positive offset
-  // favours the reading held on cap A. Any other line, a pair given twice or
-  // missing, or a negative amplitude refuses the table.
+  // favours the reading held on cap A. A table may add the DC at the TIA
+  // output that each code of path 2 and of path 3 brings, one line 'dc2 C
+  // VALUE' or 'dc3 C VALUE' for every code of a path, and 'dcstep VALUE', the
+  // share of a DC change, with its sign, that a reading taken after the
+  // change still holds.
+  // Any other line, a pair or code given twice or missing, or a negative
+  // amplitude refuses the table.
   task automatic read_table(input string path, output bit ok, output string why);
-    int    file, c2, c3, count, fields, number;
+    int    file, c2, c3, count, fields, number, code, dc_count2, dc_count3;
     real   value;
     string line, extra;
     bit    seen [0:CODES * CODES - 1];
-    bit    has_offset;
+    bit    seen2 [0:CODES - 1];
+    bit    seen3 [0:CODES - 1];
+    bit    has_offset, has_step;
 
     ok = 1'b0;
     why = "";
     count = 0;
     number = 0;
     has_offset = 1'b0;
+    has_step = 1'b0;
+    dc_count2 = 0;
+    dc_count3 = 0;
     foreach (seen[index]) seen[index] = 1'b0;
+    foreach (seen2[index]) begin
+      seen2[index] = 1'b0;
+      seen3[index] = 1'b0;
+    end
+    no_dc();
 
     file = $fopen(path, "r");
     if (file == 0) begin
@@ -101,6 +128,36 @@ module cal_tb;
         continue;
       end
 
+      if ($sscanf(line, "dcstep %f %s", value, extra) == 1) begin
+        if (has_step) begin
+          why = $sformatf("line %0d gives a second dcstep", number);
+          $fclose(file);
+          return;
+        end
+        dc_step = value;
+        has_step = 1'b1;
+        continue;
+      end
+
+      if ($sscanf(line, "dc%d %d %f %s", c2, code, value, extra) == 3) begin
+        if (!(c2 == 2 || c2 == 3) || code < 0 || code >= CODES ||
+            (c2 == 2 && seen2[code]) || (c2 == 3 && seen3[code])) begin
+          why = $sformatf("line %0d is not a new 'dc2 C VALUE' or 'dc3 C VALUE'", number);
+          $fclose(file);
+          return;
+        end
+        if (c2 == 2) begin
+          dc2[code] = value;
+          seen2[code] = 1'b1;
+          dc_count2++;
+        end else begin
+          dc3[code] = value;
+          seen3[code] = 1'b1;
+          dc_count3++;
+        end
+        continue;
+      end
+
       fields = $sscanf(line, "%d %d %f %s", c2, c3, value, extra);
       if (fields != 3 || c2 < 0 || c2 >= CODES || c3 < 0 || c3 >= CODES || value < 0.0) begin
         why = $sformatf("line %0d is not 'C2 C3 AMPLITUDE' or 'offset VALUE'", number);
@@ -122,6 +179,8 @@ module cal_tb;
       why = "has no offset line";
     else if (count != CODES * CODES)
       why = $sformatf("gives %0d of the %0d code pairs", count, CODES * CODES);
+    else if ((dc_count2 != 0 && dc_count2 != CODES) || (dc_count3 != 0 && dc_count3 != CODES))
+      why = $sformatf("gives the DC of %0d and %0d codes of paths 2 and 3, not all or none", dc_count2, dc_count3);
     else
       ok = 1'b1;
   endtask
@@ -138,8 +197,9 @@ module cal_tb;
   endfunction
 
   // integrate, hold and compare: a held level falls as the amplitude rises,
-  // and q is high when cap A holds the higher level
-  real sum, held_a, held_b;
+  // and q is high when cap A holds the higher level. A reading after a code
+  // change also holds the share dc_step of the change in DC.
+  real sum, held_a, held_b, level, dc_now, dc_last;
   int  samples;
   bit  new_on_b;
 
@@ -153,10 +213,13 @@ module cal_tb;
       samples++;
     end
     if (hold_a || hold_b) begin
+      dc_now = dc2[trim2] + dc3[trim3];
+      level = sum / samples + dc_step * (dc_now - dc_last);
+      dc_last = dc_now;
       if (hold_a)
-        held_a = sum / samples;
+        held_a = level;
       else
-        held_b = sum / samples;
+        held_b = level;
       new_on_b = hold_b;
     end
     if (cmp_clk)
@@ -237,6 +300,7 @@ module cal_tb;
     first_move = -1;
     held_a = 0.0;
     held_b = 0.0;
+    dc_last = dc2[16] + dc3[16];
     rst_n = 1'b1;
 
     while (cycle < cycles && !done) begin
@@ -453,12 +517,15 @@ module cal_tb;
     if (!$value$plusargs("garbled=%s", garbled))
       garbled = "tests/cases/cal_table_garbled.txt";
 
-    rejected_step();
-    early_start();
-    late_start();
-    null_at_edges();
-    broken_comparator();
-    table_reader(garbled);
+    // +only_draws runs the search on the listed draws alone
+    if (!$test$plusargs("only_draws")) begin
+      rejected_step();
+      early_start();
+      late_start();
+      null_at_edges();
+      broken_comparator();
+      table_reader(garbled);
+    end
     draws(list);
 
     $display("failures = %0d", failures);

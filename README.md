@@ -89,7 +89,7 @@ conversion gain and fundamental rejection on the extracted core):
 
     make chain
 
-The tests, as CI runs them (pytest of the measurement code, then `signoff run`
+The tests, as CI runs them (pytest of the measurement code and the model, then `signoff run`
 whole on each configuration in `signoff/`):
 
     make check
@@ -102,14 +102,16 @@ They need these tools on the machine: `signoff`, the sign-off command
 ngspice 45 with XSPICE and KLU; Icarus Verilog; Magic with the SKY130 kit
 under `$PDK_ROOT`; and Python 3 with its venv module. `make CORNER=ss_cold
 chain` and the other bench names (`make top`, `make lo_range`, ...) run one
-bench at one corner. `make crossings` runs each block's shortest bench and the
+bench at one corner; `make model_trim` runs the model's trim on the 40
+mismatch draws of one corner. `make crossings` runs each block's shortest bench and the
 chain at the crossing corners of `crossings/crossings.toml`, outside CI.
 
 The trim logic has two targets of its own. `make cal` runs its self-checking
 testbench and its reset test in Icarus, and `make flow` takes it through the
 OpenROAD flow scripts under `$FLOW_HOME` (sky130hd, slow and fast corners) in
 `build/flow`, on one core unless `NUM_CORES` is set. The tables of mismatch
-draws that the testbench reads are written by `tests/cases/make_cal_tables.py`.
+draws that the testbench reads are copied from a `model_trim` run by
+`tests/cases/trim_tables.py`.
 
 ## Contents
 
@@ -122,11 +124,11 @@ The table below lists where each part lies.
 | `logic/` | the reading sequencer (`seq.sv`) and its one-vector wrapper for ngspice's d_cosim, the trim search (`cal.sv`, with `cal_top.sv` joining the two), and their testbenches |
 | `flow/` | the OpenROAD flow settings, constraints and script of the trim logic |
 | `benches/` | ngspice decks and the command benches that tune the LO and run the whole circuit |
-| `harmix/` | measurement code: tone amplitude, LO frequency and phase, LO tuning, decisions, settling, margins, the flow's slack and violations |
+| `harmix/` | measurement code (tone amplitude, LO frequency and phase, LO tuning, decisions, settling, margins, the flow's slack and violations), the phasor model (`model.py`), the short runs that give it its parameters (`parameters.py`) and the trim search on its tables (`trim.py`) |
 | `signoff/` | the sign-off configurations (`harmix.toml`, and `core.toml` for the drawn cell), the locked limits and the pending list |
 | `crossings/` | the main configuration with the crossing corners added, for `make crossings` |
 | `doc/` | datasheet with its plots and their generators (`plots.py`, `layout_plot.py`), design review table and notes on design failures |
-| `tests/` | pytest of the measurement code, with its inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `tests/` | pytest of the measurement code and the model, with its inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 
 Items not met yet or not built yet are listed in `signoff/pending`, each with its
 reason; CI prints that list.

@@ -93,6 +93,64 @@ The integrator is held dumped while the sequencer is in reset, so the first
 reading starts from zero; the first reading is not compared. The start-up tone is
 a CW tone at f_LO + 5 MHz, -22 dBm at the port.
 
+### 4.3 Phasor model
+
+The model (`harmix/model.py`) carries a tone through the three quads as a
+linear periodically time-varying network in the differential half circuit.
+A quad is its two switch conductances: gA(t), on with the positive drive
+(rfp to ifp, rfn to ifn), and gB(t), on with the negative one. With u half
+the pin voltage and w_k half the IF-side voltage of path k, quad k passes
+
+    i_IF,k = s_k(t) u - sigma_k(t) w_k        s = gA - gB
+    i_RF,k = sigma_k(t) u - s_k(t) w_k        sigma = gA + gB
+
+into its IF side and out of the pins. Each g(t) is the switch's channel
+conductance at the instant's drive voltage, from one period of the ring's six
+drives, so the drives' edges and duty count. Over the sidebands
+f_IF + m f_LO (m = -12 to 12) the products become Toeplitz blocks of the
+Fourier coefficients of s_k and sigma_k. With the pin network's admittance
+(balun, pads, termination and the open quads) and the IF sides' 3 x 3
+admittance (Cac, the Gm gates, and their coupling through the Gm's Miller
+capacitance and the TIA's virtual ground), they form one nodal system, which
+the source drives at the tone's sideband. The output is
+
+    V_IF = sum_k t_k(code_k) 2 w_k(f_IF)
+
+with t_k the transfer from path k's IF side to the TIA output at that path's
+code. A tone at n f_LO + f_IF reaches path k as exp(-j n theta_k), so
+harmonics 1 and 7 meet the paths in one order and harmonic 5 in the other,
+and all three cancel when the paths are equal, while the third adds.
+
+The parameters come from short runs at the same corner, which the model's
+benches make themselves (`harmix/parameters.py`), as listed below.
+
+| parameter | run |
+|---|---|
+| the six quad drives over one LO period | ring transient with the core's gate load (`lo_load`), 95 ns |
+| switch conductance against gate voltage | DC sweep of one quad switch, 1 mV across |
+| pin admittance, source transfer, IF sides' admittance and transfers | AC of the core with its IF sides brought out, quads open, TIA, rectifier and comparator as load, at the 25 sideband frequencies |
+| transfer and TIA output DC at each code of paths 2 and 3 | AC at the IF for each code (`model_codes`: all 32; `model_trim`: code 0 and each segment alone, which add) |
+| IF chain noise | `.noise` of the same deck, each IF side held by the source impedance that the model finds for it |
+| comparator offset | `benches/comp_offset.sp` as it stands, on the draw |
+
+The DSB noise figure is an estimate. A switch of conductance g(t) makes white
+noise whose sideband correlation is 4kT G(m-l). The source, the pin network's
+loss and the switches reach the output through the sideband system, and the
+IF chain's own noise comes from `.noise`. The 50 ohm source at 290 K at the
+wanted tone and its image is the reference.
+
+`model_trim` runs one mismatch draw a sample. Its table holds the residual
+|sum of the path phasors| at the blocker, f_LO + 5 MHz, at every code pair,
+in units of path 1's amplitude, with the draw's comparator offset and each
+code's DC at the TIA output. `cal_top` runs in Icarus on the table
+(`logic/cal_tb.sv` with `+only_draws`), and each reading is the table's
+amplitude plus the share of the DC change since the reading before. The
+comparator offset and the DC share are referred to the IF through `detect`'s
+figures at the corner, typed in from the clean-clone CI run of 47ed983 (see
+`model_trim_detector` in section 8). The DC step's sign follows the IF's phase
+at the window, so the search runs once with each sign, and the worse result
+is the row. The rejection at the codes found is `rej_after_db`.
+
 ## 5. Performance
 
 The table below gives the figures of the clean-clone CI run of commit 47ed983 (those of 6f1adbe are the same)
@@ -292,7 +350,10 @@ Each bench lies under `benches/` and is registered in `signoff/harmix.toml`;
 | `gm` | deck | Gm transconductance at 5 MHz, its common-mode loop's margin, the carry step under mismatch |
 | `comp_offset` | deck | comparator offset after auto-zero, under mismatch |
 | `detect` | deck | rectifier and hold: step resolution, droop, A/B mismatch, DC-step rejection |
-| `logic` | command | the trim logic's self-checking testbench in Icarus (`logic/cal_tb.sv`: a rejected step before a path change, early, late and missing starts, nulls at codes 0 and 31, a comparator stuck at either value, every trial better, three tables of draws) and its reset test (`logic/cal_reset_tb.sv`) |
+| `model_cg` | command | the LO tuned and the wanted tone run as in `chain`, then the model's conversion gain at the LO and IF that the tone run measured, and its DSB noise figure estimate |
+| `model_codes` | command | the model's code table of paths 2 and 3 at all 32 codes: step departure from one LSB, code 0 and code 31 gains |
+| `model_trim` | command | one mismatch draw a sample, 40 a corner: the model's table, the search in Icarus on it, rejection before and after trim at the fundamental and fifth harmonic, the draw's phase and gain spreads |
+| `logic` | command | the trim logic's self-checking testbench in Icarus (`logic/cal_tb.sv`: a rejected step before a path change, early, late and missing starts, nulls at codes 0 and 31, a comparator stuck at either value, every trial better, and nine `model_trim` draws, three a corner, copied by `tests/cases/trim_tables.py`) and its reset test (`logic/cal_reset_tb.sv`) |
 | `flow` | command | the trim logic through the stock OpenROAD flow; worst slack of the two corners and routing violations |
 
 Each whole-circuit run prints the Vds − Vdsat margin of every current source at
@@ -307,6 +368,7 @@ them.
 | `long_lo_line.patch` | the LO line of path 2 runs 60 um past the drawn cell | `lo_lines` (`signoff/core.toml`) |
 | `swapped_trim_bits.patch` | bits 3 and 4 of the path 2 trim swapped where `core.spice` wires the drawn cell | `gm_carry_nominal` |
 | `cal_code_wrap.patch` | the search's +1 step loses its range check, so code 31 steps on to 0 | `logic_bench` |
+| `short_segment.patch` | the trim segment of weight 4 is drawn with half its units, so it weighs 2 | `model_dnl` (the model's code table) |
 
 ### 7.1 CPU time
 
@@ -406,10 +468,9 @@ crossings in single runs, but was not run through CI at this release.
 `signoff/pending` lists every figure not met and every part not built yet,
 with its reason and best figure; CI prints it. In short, at this release:
 
-- not built yet: the phasor model (`model_cg`, `trim`, the stretch row
-  `h5_rej`) and the planted fault that moves a figure of the model; the
-  testbench reads tables of draws written by `tests/cases/make_cal_tables.py`
-  until `model_trim` writes them;
+- the held-reading gain and the DC-step share that `model_trim` takes from
+  `detect`'s figures, typed in, rather than from a run of each draw
+  (`model_trim_detector`, section 4.3 and `doc/notes/model-trim-detector.md`);
 - CI time, 264.9 to 324.3 CPU-min from one run to the next against 300
   (`ci_time`, section 7.1);
 - the A/B difference of the hold caps at the ss_cold_hv crossing
