@@ -2,7 +2,6 @@
 # model_trim.py    fundamental rejection after the trim search, one draw
 # ----------------------------------------------------------------------------
 
-import math
 import os
 import re
 

@@ -34,7 +34,10 @@ stands in ``signoff/pending``.
        ``top`` and ``top_lsb`` decisions; the ``logic`` bench's case of a
        rejected step followed by a path change (``logic/cal_tb.sv``, path 3
        compared with the best reading of path 2, not the rejected one);
-       ``model_trim`` *to come*.
+       ``model_trim``: ``cal_top`` in Icarus searches the model's table of
+       each of 40 draws a corner and ends within 1 LSB of the table's best
+       code in every draw, at 41.2, 39.3 and 42.0 dB worst at tt, ss_cold
+       and ff_hot (the clean-clone CI run of ce63aba).
    * - DR-2
      - high
      - A two-order compare with 2 mV comparator offset ties on the hardest
@@ -42,7 +45,11 @@ stands in ``signoff/pending``.
      - Auto-zeroed preamp ahead of the StrongARM; detector with gain and no
        flat region; the hardest step at least 4 sigma of the offsets.
      - ``comp_offset`` bench; ``detect`` bench (step per 10 % of amplitude);
-       ``function_lsb``; ``model_trim`` *to come*.
+       ``function_lsb``; ``model_trim`` runs ``comp_offset.sp`` on each draw
+       and takes its offset into the draw's table (0.099, 0.089 and 0.28 mV
+       sigma at tt, ss_cold and ff_hot, the clean-clone CI run of ce63aba); the hold caps' A/B
+       difference is not drawn (``model_trim_detector`` in
+       ``signoff/pending``).
    * - DR-3
      - high
      - A per-side starved inverter degenerates itself to about 11 uS at
@@ -57,8 +64,12 @@ stands in ``signoff/pending``.
        the wrong way in 27 % of trims.
      - Units sized for a gain sigma of 4 % or less; the model takes the gain
        of every code from the bench.
-     - ``gm`` bench prints the nominal carry step; the mismatch DNL run and
-       ``model_trim`` *to come*.
+     - ``gm`` bench prints the nominal carry step and its spread over 40
+       draws (``gm_carry``); ``model_codes`` holds the model's code table of
+       paths 2 and 3 to 0.5 LSB at every code and corner (``model_dnl``,
+       0.10, 0.21 and 0.05 LSB, the clean-clone CI run of ce63aba), and the planted
+       ``short_segment.patch`` fails it; ``model_trim`` takes each draw's
+       code gains from code 0 and each segment alone.
    * - DR-5
      - high
      - At ss_cold standard devices leave no headroom for the Gm header and
@@ -103,15 +114,21 @@ stands in ``signoff/pending``.
      - ``model_trim`` at about 15 s a sample; the model's fault as a short
        command; about 240 CPU minutes in all.
      - CI wall and CPU time printed by ``.ci/run``: 59 min for the first
-       cut, 41 to 50 min and 264.9 to 324.3 CPU-min at 6f1adbe and 47ed983,
-       over the 30 min aim
-       (``doc/datasheet.md``, 7.1); ``model_trim`` *to come*.
+       cut, 41 to 50 min and 264.9 to 324.3 CPU-min at 6f1adbe and 47ed983
+       with other jobs on the machine, 36 min and 246.3 CPU-min at ce63aba
+       alone, over the 30 min aim
+       (``doc/datasheet.md``, 7.1); ``model_trim`` costs 0.5 to 0.9
+       CPU-min a draw, not 15 s, and the model's three benches together
+       about a third of CI's CPU.
    * - DR-10
      - medium
      - 100 kohm gate-bias resistors and 1 mS a side give 19 to 25 dB DSB noise
        figure.
      - gm of 2 mS a side, gate bias of 1 Mohm or more, Cac of 2 pF or more.
-     - ``noise`` (stretch) *to come*.
+     - ``noise`` (stretch): 17.4 to 21.4 dB, which reads about 9 dB low
+       (``nf_referral``); the model's estimate through the switching network,
+       printed by ``model_cg``, is 28.3 dB at tt (the clean-clone CI run of ce63aba): the row is missed,
+       and the Gm's own noise is most of it.
    * - DR-11
      - medium
      - Trimming the fundamental moves the 5th-harmonic residual; at 1 degree
@@ -119,8 +136,11 @@ stands in ``signoff/pending``.
        2.0 mW.
      - Ring, buffer and line phase sigma of 0.7 degree or less; LO budget
        2.0 mW.
-     - ``h5_rej`` and the phase sigma of ``model_trim`` *to come*; LO power in
-       ``lo_range``.
+     - ``h5_rej`` (stretch, ``model_trim``): 25.8, 26.3 and 22.9 dB worst of
+       40 at tt, ss_cold and ff_hot, missed at ff_hot in one draw whose
+       drives sit 3.3 and -4.0 deg off their spacings; the draws' spacing
+       sigma is 1.0 to 1.5 deg at the quads (the clean-clone CI run of ce63aba), not the 0.7 deg
+       asked. LO power in ``lo_range``.
    * - DR-12
      - medium
      - The lattice balun gives x1.8, not x2.6, at 804 MHz, leaving the
@@ -161,8 +181,11 @@ was followed to a run or a rule; the table gives the state of each.
      - Rectifier coupling corner near 2 MHz, chosen with the 100 ns settle;
        ``detect`` applies a 20 mV step before a 7 mV reading.
      - ``detect_dc_step`` row: met at tt (0.32 mV), missed at ss_cold
-       (4.75 mV) and ff_hot (2.37 mV), listed in ``signoff/pending``; the
-       code-dependent DC offset in ``model_trim`` *to come*.
+       (4.75 mV) and ff_hot (2.37 mV), listed in ``signoff/pending``;
+       ``model_trim`` takes each code's DC at the TIA output from the draw's
+       own run (up to 45 mV between neighbouring codes) and the share a
+       reading keeps from ``detect``'s figures at the corner, with either
+       sign (``doc/notes/model-trim-detector.md``).
    * - P2-3
      - high
      - Calibration that starts at reset release runs before the bias, TIA
@@ -180,7 +203,9 @@ was followed to a run or a rule; the table gives the state of each.
        would take rejection to about 30 dB unseen.
      - ``chain`` takes the core from ``$SIGNOFF_NETLIST``, which is the
        extracted core once the core has its layout key.
-     - the drawn core *to come* (``core_layout`` pending).
+     - ``chain``, ``top`` and every whole-circuit bench simulate the drawn
+       cell ``mixgm`` from its extraction; ``fund_rej`` holds at 60.4 dB or
+       more on it (``doc/datasheet.md``, section 5).
 
 3. Review of the first cut
 ==========================
@@ -230,7 +255,9 @@ with short simulations of single blocks.
        25 dB).
      - Taken up as CR-1 below, with the spread measured as the quads see
        it.
-     - ``trim`` row, pending until ``model_trim`` is built.
+     - ``trim`` row (``model_trim``, each draw's own phases at the quads,
+       1.0 to 1.5 deg spacing sigma): 39.3 dB or more in the worst of 40 at
+       every corner (the clean-clone CI run of ce63aba).
    * - R-5
      - medium
      - The start-up bench with the ring running through both ramps did not
@@ -338,9 +365,22 @@ it; figures are from the schematic unless marked extracted.
        ``comp_offset``: the run of 6e0cc26 took 326.3 CPU-min and 53 min
        while other jobs loaded the machine, that of 6f1adbe, with the same
        analog benches and the trim logic's, 264.9 CPU-min and 41 min, and
-       that of 47ed983 324.3 CPU-min and 50 min: not held reliably (LR-1).
-     - CPU time printed by ``.ci/run``; ``ci_time`` in ``signoff/pending``;
+       that of 47ed983 324.3 CPU-min and 50 min, each while other jobs
+       shared the machine; that of ce63aba, alone on an idle machine and
+       with the model's benches added, 246.3 CPU-min and 36 min.
+     - CPU time printed by ``.ci/run``;
        ``doc/datasheet.md`` (7.1).
+   * - CR-6
+     - low
+     - Tones are placed from an LO measured 60 to 100 ns after enable, but
+       the LO keeps drifting, so the wanted tone's IF lands at 5.07 to
+       5.39 MHz on the schematic (5.06 to 6.76 MHz on the extracted core),
+       not at 5 MHz.
+     - Each tone run prints the IF that it measured beside ``cg``;
+       ``model_cg`` evaluates the model at the LO and IF that its own tone
+       run measured, with its network taken at those sidebands.
+     - ``model_cg``: 0.04, 0.02 and 0.04 dB from the chain at IFs of 5.66,
+       5.06 and 6.76 MHz at tt, ss_cold and ff_hot (the clean-clone CI run of ce63aba).
 
 5. Review of the drawn core
 ===========================
@@ -370,8 +410,10 @@ corners and crossings; no whole-circuit run was part of the review.
        simulated LO between runs) are in
        ``doc/notes/ci-extraction-cost.md``; CI took 361.0 CPU-min at
        b121d14, 326.3 at 6e0cc26, 264.9 at 6f1adbe and 324.3 at 47ed983
-       (``doc/datasheet.md``, 7.1): not met in every run.
-     - CI time printed by ``.ci/run``; ``ci_time`` in ``signoff/pending``.
+       (``doc/datasheet.md``, 7.1), each with other jobs on the machine;
+       246.3 CPU-min at ce63aba alone on an idle machine, with the model's
+       benches.
+     - CI time printed by ``.ci/run`` (``doc/datasheet.md``, 7.1).
    * - LR-2
      - medium
      - The noise estimate took the source's noise at the pins, not at its

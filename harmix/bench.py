@@ -115,11 +115,11 @@ class Bench:
 
     # LO alone, with the core's gate load, for tuning
 
-    def lo_frequency(self, code, vctrl):
-        """Frequency read after the ring and its starved rails have settled from en."""
-        name = f"lo_c{code}_v{vctrl:.4f}".replace(".", "p")
-        stop = LO_SETTLE + LO_MEASURE
+    def lo_alone(self, name, title, code, vctrl, lines, stop):
+        """The ring with the core's gate load from en; returns the waves of the
+        given LO lines (l1, ...), both sides of each."""
         bits = " ".join(f"{self.vdd if code >> bit & 1 else 0}" for bit in range(4))
+        vectors = " ".join(f"v({line}{side})" for line in lines for side in "pn")
         body = f"""
 vsup  vdd 0 {{vdd}}
 ven   en_s 0 pwl(0 0 1n 0 1.1n {{vdd}})
@@ -131,14 +131,20 @@ xlo   vdd 0 en vctrl c0 c1 c2 c3 l1p l1n l2p l2n l3p l3n lo_vco
 xload l1p l1n l2p l2n l3p l3n lo_load
 .options trtol={TRTOL}
 .control
-save v(l1p) v(l1n)
+save {vectors}
 tran 10p {stop:.4g} 0 {self.max_step:.3g}
 set wr_singlescale
 set wr_vecnames
-wrdata {name}.txt v(l1p) v(l1n)
+wrdata {name}.txt {vectors}
 .endc"""
-        self.run(name, f"LO alone at code {code}, vctrl {vctrl:.4f} V", body, top=False)
-        wave = self.waves(name)
+        self.run(name, title, body, top=False)
+        return self.waves(name)
+
+    def lo_frequency(self, code, vctrl):
+        """Frequency read after the ring and its starved rails have settled from en."""
+        name = f"lo_c{code}_v{vctrl:.4f}".replace(".", "p")
+        wave = self.lo_alone(name, f"LO alone at code {code}, vctrl {vctrl:.4f} V", code, vctrl, ["l1"],
+                             LO_SETTLE + LO_MEASURE)
         frequency = self.ring_frequency(wave, "l1", LO_SETTLE)
         say(f"LO code {code} vctrl {vctrl:.4f} V: {frequency / 1e6:.3f} MHz")
         return frequency

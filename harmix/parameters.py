@@ -6,8 +6,8 @@ import re
 
 import numpy as np
 
-from .bench import ROOT, TRTOL, SimulationError, code_sources
-from .measure import MeasurementError, crossing_frequency
+from .bench import ROOT, SimulationError
+from .measure import MeasurementError
 from .model import CODES, MID_CODE, PATHS, ORDER, Network, Quad, Response, SwitchCurve, one_period
 
 DRIVES = ("l1", "l2", "l3")
@@ -28,25 +28,7 @@ RING_STOP = 95e-9
 def ring_drives(bench, code, vctrl, name="ring"):
     """The ring with the core's gate load: LO frequency and one period of each
     quad drive, lkp and lkn, sampled from t = 0."""
-    body = f"""
-vsup  vdd 0 {{vdd}}
-ven   en_s 0 pwl(0 0 1n 0 1.1n {{vdd}})
-ren   en_s en 100
-vctl  vctrl_s 0 {vctrl:.6f}
-rctl  vctrl_s vctrl 1k
-{code_sources(" ".join(f"{bench.vdd if code >> bit & 1 else 0}" for bit in range(4)))}
-xlo   vdd 0 en vctrl c0 c1 c2 c3 l1p l1n l2p l2n l3p l3n lo_vco
-xload l1p l1n l2p l2n l3p l3n lo_load
-.options trtol={TRTOL}
-.control
-save {" ".join(f"v({drive}{side})" for drive in DRIVES for side in "pn")}
-tran 10p {RING_STOP:.4g} 0 {bench.max_step:.3g}
-set wr_singlescale
-set wr_vecnames
-wrdata {name}.txt {" ".join(f"v({drive}{side})" for drive in DRIVES for side in "pn")}
-.endc"""
-    bench.run(name, f"LO drives at code {code}, vctrl {vctrl:.4f} V", body, top=False)
-    wave = bench.waves(name)
+    wave = bench.lo_alone(name, f"LO drives at code {code}, vctrl {vctrl:.4f} V", code, vctrl, DRIVES, RING_STOP)
     frequency = bench.ring_frequency(wave, "l1", RING_START)
     drives = {}
     for drive in DRIVES:

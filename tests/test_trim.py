@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from harmix.bench import SimulationError
-from harmix.model import CODES, MID_CODE
+from harmix.model import CODES
 from harmix.trim import TableError, found_codes, search, table_text
 
 PAIR = re.compile(r"^(\d+) (\d+) (\S+)$")

@@ -26,17 +26,17 @@ the LO fundamental is rejected.
 ## Results
 
 The table is `spec/table.md` of `signoff run signoff/harmix.toml`, run whole by
-`.ci/run` in a clean clone of commit 47ed983 on 2026-12-21 with an empty HOME
-(verdict SIGNOFF OPEN: every row that failed stands in `signoff/pending`).
-Every whole-circuit bench (`chain`, `compress`, `top`, `top_lsb`, `startup`,
-`tia_stb`, `gm`, `core_startup`, `noise`) simulates the drawn cell `mixgm`
-from its extraction, with the other blocks from their schematics; signoff
-labels such a row "met on the schematic" because the other blocks have no
-layout. `doc/datasheet.md` (section 5) gives every row at each corner. Rows
-marked not measured belong to parts not built yet; they and the missed rows
-stand in `signoff/pending` with their reasons. The run took 324.3 CPU-min and
-50 min wall, over the budget of 300 CPU-min; the run of 6f1adbe, with the same
-benches, took 264.9 CPU-min and 41 min (`ci_time` in `signoff/pending`).
+`.ci/run` in a clean clone of commit ce63aba on 2026-12-22 with an empty HOME,
+alone on an idle 8-core machine (verdict SIGNOFF OPEN: every row that failed
+stands in `signoff/pending`). Every whole-circuit bench (`chain`, `compress`,
+`top`, `top_lsb`, `startup`, `tia_stb`, `gm`, `core_startup`, `noise`)
+simulates the drawn cell `mixgm` from its extraction, with the other blocks
+from their schematics; signoff labels such a row "met on the schematic"
+because the other blocks have no layout. The rows marked (model) are figures of
+the phasor model, whose parameters come from runs on the extracted core.
+`doc/datasheet.md` (section 5) gives every row at each corner. The missed rows
+stand in `signoff/pending` with their reasons. The run took 246.3 CPU-min and
+36 min wall, within the budget of 300 CPU-min.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -45,20 +45,20 @@ benches, took 264.9 CPU-min and 41 min (`ci_time` in `signoff/pending`).
 | Part of 798 to 826 MHz that no coarse code reaches over the control-voltage range (transistors) | at most 0 | 0 | MHz | tt temp=-40 | 0 | 0 | met on the schematic |
 | Gain change at -32 dBm in-band input against small-signal gain, absolute (transistors) | at most 1 | 0.0030537 | dB | ss_cold | 0.0030537 | 0.0030537 | met on the schematic |
 | Total supply power, whole circuit running (transistors) | at most 4.5 | 3.9779 | mW | tt | 3.9779 | 3.9779 | met on the schematic |
-| Fundamental rejection after trim, worst of 40 fixed-seed mismatch draws at each corner (model) | at least 30 |  | dB |  |  |  | not measured |
+| Fundamental rejection after trim, worst of 40 fixed-seed mismatch draws at each corner (model) | at least 30 | 39.284 | dB | ss_cold sample 1 | 39.284 | 65.638 | met on the schematic |
 | Whole circuit with its sequencer: three better-or-worse decisions on 4-LSB trim steps under the start-up tone, all right (transistors) | at least 3 | 3 |  | tt | 3 | 3 | met on the schematic |
 | Whole circuit with its sequencer: three decisions on 1-LSB trim steps around the optimum, all right (transistors) | at least 3 | 3 |  | tt | 3 | 3 | met on the schematic |
 | TIA differential loop phase margin, with its real source and load (transistors) | at least 45 | 86.053 | deg | tt | 86.053 | 90.555 | met on the schematic |
 | TIA common-mode feedback loop phase margin (transistors) | at least 45 | 67.209 | deg | ff_hot | 67.209 | 88.174 | met on the schematic |
 | After a supply ramp, every self-biased block within 5% of its final current and the ring oscillating differentially (transistors) | at most 10 | 3.414 | us | tt | 2.73 | 3.414 | met on the schematic |
-| Model conversion gain against the transistor chain's, absolute difference (model) | at most 1 |  | dB |  |  |  | not measured |
+| Model conversion gain against the transistor chain's, absolute difference (model) | at most 1 | 0.043704 | dB | ff_hot | 0.023268 | 0.043704 | met on the schematic |
 | Self-checking bench of the trim logic around the model: failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst setup slack of the routed trim logic, slow and fast corners, 5% derate | at least 0 | 14.721 | ns | tt | 14.721 | 14.721 | met |
 | Worst hold slack of the routed trim logic, slow and fast corners, 5% derate | at least 0 | 0.1224 | ns | tt | 0.1224 | 0.1224 | met |
 | Routing DRC and antenna violations of the trim logic | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Double-sideband noise figure, estimate from .noise of the IF chain with switch resistance | at most 18 | 21.448 | dB | ff_hot | 17.369 | 21.448 | missed on the schematic (stretch) |
-| 5th-harmonic rejection after trim, worst of 40 draws (model) | at least 25 |  | dB |  |  |  | not measured (stretch) |
+| 5th-harmonic rejection after trim, worst of 40 draws (model) | at least 25 | 22.856 | dB | ff_hot sample 23 | 22.856 | 66.22 | missed on the schematic (stretch) |
 | Transconductance of a path a side at 5 MHz, mid code (transistors) | at least 2 | 2.1046 | mS | ff_hot | 2.1046 | 2.4886 | met |
 | Phase margin of the Gm common-mode loop (transistors) | at least 45 | 69.084 | deg | ff_hot | 69.084 | 84.782 | met |
 | Spread of the mid-code carry step 16 to 15, in LSB (transistors) | at most 0.25 | 0.1274 |  | tt, sigma of 40 samples | 0.1274 | 0.1274 | met |
@@ -73,6 +73,7 @@ benches, took 264.9 CPU-min and 41 min (`ci_time` in `signoff/pending`).
 | Droop of a held reading over 4 us (transistors) | at most 0.3 | 0.14647 | mV | ff_hot | 0.059181 | 0.14647 | met on the schematic |
 | Difference between hold caps A and B for one input (transistors) | at most 0.3 | 0.10327 | mV | tt | 0.00073253 | 0.10327 | met on the schematic |
 | Change of a 7 mV reading when a 20 mV DC step at the TIA output precedes it by the settle time (transistors) | at most 1.5 | 3.0142 | mV | ff_hot | 1.8705 | 3.0142 | missed on the schematic |
+| Largest departure of a 1-code step from one LSB in the model's code table of paths 2 and 3 (model) | at most 0.5 | 0.20654 | LSB | ss_cold | 0.04513 | 0.20654 | met on the schematic |
 
 The drawn cell's own configuration, `signoff/core.toml`, passed whole in the
 same run (SIGNOFF PASS: DRC with KLayout's deck and Magic's rules, LVS,

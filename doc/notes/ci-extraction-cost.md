@@ -66,5 +66,8 @@ of the time in loading the devices; the linear solver takes about an eighth.
 **Fix.** Partial: the cuts of attempts 1, 4 and 5. The clean-clone CI runs
 of 6e0cc26, 6f1adbe and 47ed983, with the same analog benches, took 326.3,
 264.9 and 324.3 CPU-min (`doc/datasheet.md`, 7.1): the budget of 300 CPU-min
-is met in some runs and not in others, and stands in `signoff/pending` as
-`ci_time`.
+is met in some runs and not in others. Those runs shared the machine with
+other jobs. The clean-clone CI run of ce63aba, alone on an idle 8-core
+machine with the model's benches added (103 CPU-min of them), took 246.3
+CPU-min and 36 min wall, and its whole-circuit benches printed 40 to 60 % less
+CPU than the same benches in the shared runs.
