@@ -10,7 +10,7 @@ import numpy as np
 from harmix.bench import ROOT, emf_amplitude, figure, main, say
 from harmix.measure import MeasurementError
 from harmix import model
-from harmix.parameters import LO_SETTING, ONE_HOT, network, quads, ring_drives, switch_curve
+from harmix.parameters import LO_SETTING, NUMBER, ONE_HOT, network, quads, ring_drives, switch_curve
 from harmix.phase import spacing_errors
 from harmix.trim import search, table_text
 
@@ -46,7 +46,7 @@ def comparator_offset(bench):
     text = (ROOT / "benches" / "comp_offset.sp").read_text()
     body = text.split("\n", 1)[1].rsplit(".end", 1)[0]
     log = bench.run("comp_offset", "comparator offset of this draw", body, top=False).read_text(errors="replace")
-    found = re.search(r"^offset_mv = ([-+0-9.eE]+)", log, re.MULTILINE)
+    found = re.search(rf"^offset_mv = ({NUMBER})", log, re.MULTILINE)
     if not found:
         raise MeasurementError("comp_offset: no offset_mv in its log")
     return float(found.group(1)) * 1e-3
@@ -83,8 +83,9 @@ def model_trim(bench):
     def rejection(conversion, codes):
         return model.rejection_db(wanted, conversion, circuit, (model.MID_CODE, *codes))
 
-    worse = min(("dc_plus", "dc_minus"), key=lambda name: rejection(blocker, found[name]))
-    codes = found[worse]
+    signs = ("dc_plus", "dc_minus")
+    index, _ = model.worst([rejection(blocker, found[name]) for name in signs])
+    codes = found[signs[index]]
     mid = (model.MID_CODE, model.MID_CODE)
     say(f"codes found {found}, best {best}; path 1 {path_one * 1e3:.1f} mV, offset {offset * 1e3:.3f} mV")
     figure("rej_after_db", rejection(blocker, codes))

@@ -245,12 +245,16 @@ class Conversion:
         return self.ifs / self.pins
 
 
+def transfers(conversion, network):
+    """Each path's transfer at every code, at the conversion's IF: sampled at
+    the IF's magnitude, and so the conjugate below a harmonic."""
+    return [np.conj(path) if conversion.intermediate < 0 else path for path in network.transfer]
+
+
 def path_phasors(conversion, network, codes):
     """IF output phasor of each path per volt at the pins, at the given trim
     codes of paths 1, 2 and 3: transfer at the code times the quad's conversion."""
-    transfer = np.array([network.transfer[path][code] for path, code in enumerate(codes)])
-    if conversion.intermediate < 0:
-        transfer = np.conj(transfer)
+    transfer = np.array([path[code] for path, code in zip(transfers(conversion, network), codes)])
     return transfer * conversion.per_pin()
 
 
@@ -300,9 +304,7 @@ def noise_figure(conversion, quads, temperature, chain_noise, codes=(MID_CODE, M
     network = conversion.network
     count = 2 * conversion.order + 1
     centre = conversion.order
-    transfer = [network.transfer[path][code] for path, code in enumerate(codes)]
-    if conversion.intermediate < 0:
-        transfer = np.conj(transfer)
+    transfer = [path[code] for path, code in zip(transfers(conversion, network), codes)]
     selector = np.zeros(len(conversion.matrix), dtype=complex)
     for path in range(PATHS):
         selector[(path + 1) * count + centre] = 2 * transfer[path]
@@ -338,7 +340,7 @@ def noise_figure(conversion, quads, temperature, chain_noise, codes=(MID_CODE, M
 def residual_table(conversion, network):
     """|sum of the path phasors| at every (code 2, code 3), path 1 at mid code,
     per volt at the pins."""
-    transfer = [np.conj(path) if conversion.intermediate < 0 else path for path in network.transfer]
+    transfer = transfers(conversion, network)
     per_pin = conversion.per_pin()
     first = transfer[0][MID_CODE] * per_pin[0]
     second = transfer[1] * per_pin[1]
