@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIG  := signoff/harmix.toml
 PDK_ROOT ?= /opt/pdk
 CORNER  ?= tt
-BENCHES := chain compress lo_range lo_phase top top_lsb tia_stb startup core_startup gm comp_offset detect noise model_cg model_codes model_trim
+BENCHES := chain compress lo_range lo_phase top top_lsb tia_stb startup core_startup gm comp_offset code_step detect detect_if noise model_cg model_codes model_trim
 
 VENV    := build/venv
 
@@ -17,7 +17,7 @@ CROSSINGS       := ss_cold_hv ff_hot_lv ss_rc_low ff_rc_high
 CROSSING_BENCHES := gm tia_stb detect core_startup lo_range chain
 JOBS            ?= 4
 
-.PHONY: all env logic cal flow layout test signoff check crossings $(BENCHES)
+.PHONY: all env logic cal flow layout test signoff check crossings calibrate $(BENCHES)
 
 all: env logic layout
 
@@ -89,3 +89,24 @@ crossings: env logic layout
 	   echo "$$0 $$1 exit $$?" >> build/crossings/exits.txt'
 	for log in build/crossings/*.log; do grep -H "^row " $$log; done > build/crossings/summary.txt
 	cat build/crossings/exits.txt build/crossings/summary.txt
+
+# trim logic for the search on transistors, through d_cosim
+build/calibrate/cal_cosim.vvp: $(CAL_RTL) logic/cal_cosim.sv
+	mkdir -p build/calibrate
+	iverilog -g2012 -o $@ $^
+
+# whole start-up search on the drawn cell's extraction, two mismatch draws at
+# each corner, against model_trim's codes with nominal devices; outside CI,
+# about 3.5 CPU-hours a draw; a failed draw is a row of table.md, and fails
+CALIBRATE_CORNERS := tt,ss_cold
+CALIBRATE_DRAWS   := 2
+
+calibrate: env layout build/calibrate/cal_cosim.vvp
+	mkdir -p build/calibrate
+	for corner in $$(echo $(CALIBRATE_CORNERS) | tr , ' '); do \
+	  signoff sim signoff/harmix.toml model_trim --corner $$corner --samples 0 -j 1 \
+	    --out build/calibrate/models/$$corner > build/calibrate/model_$$corner.log 2>&1; done; true
+	-signoff sim calibrate/calibrate.toml calibrate --corner $(CALIBRATE_CORNERS) --samples $(CALIBRATE_DRAWS) \
+	  -j $(JOBS) --out build/calibrate/runs > build/calibrate/runs.log 2>&1
+	python3 benches/calibrate.py table --runs build/calibrate/runs --models build/calibrate/models \
+	  --corners $(CALIBRATE_CORNERS) --draws $(CALIBRATE_DRAWS) --out build/calibrate/table.md

@@ -6,7 +6,7 @@ import math
 import os
 
 from harmix.bench import emf_amplitude, figure, main, say
-from harmix.frontend import IF_NOMINAL, lo_in_circuit, tone_run
+from harmix.frontend import LO_SETTLED, lo_in_circuit, placed_tone_run
 from harmix import model
 from harmix.parameters import chain_noise, network, quads, ring_drives, switch_curve
 
@@ -16,13 +16,12 @@ WANTED_DBM = -50
 def model_cg(bench):
     # the transistors: LO tuned and the wanted tone placed as chain does it
     code, vctrl, _ = bench.tune_lo()
-    placed = lo_in_circuit(bench, code, vctrl)
-    tone = 3 * placed + IF_NOMINAL
-    lo, intermediate, out, pins = tone_run(bench, "wanted", code, vctrl, tone, WANTED_DBM, 3)
+    placed = lo_in_circuit(bench, code, vctrl, LO_SETTLED)
+    lo, intermediate, out, pins = placed_tone_run(bench, "wanted", code, vctrl, placed, WANTED_DBM, 3)
+    tone = 3 * lo + intermediate
     chain_db = 20 * math.log10(out / (emf_amplitude(WANTED_DBM) / 2))
 
-    # The model at the LO and IF that the tone run measured: the LO drifts
-    # after the run that places the tone, and the IF moves three times as far.
+    # the model at the LO and IF that the tone run measured
     frequency, drives = ring_drives(bench, code, vctrl)
     circuit, _ = network(bench, lo, abs(tone - 3 * lo), [model.MID_CODE])
     curve = switch_curve(bench)

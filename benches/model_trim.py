@@ -19,13 +19,14 @@ STARTUP_DBM = -22
 
 # The comparator offset and what a code change's DC step leaves in a reading
 # are held voltages, while the table holds IF amplitudes. They are referred
-# to the IF through detect's figures at the corner, typed in from the
-# clean-clone CI run of 47ed983: the held change for a 10 % step at 7 mV, and
-# for a 20 mV DC step at the TIA output before a reading. A detector run of
+# to the IF through detect's figures at the corner: the held change for a
+# 10 % step at 7 mV, and for a 20 mV DC step at the TIA output before a
+# reading, typed in from single detect runs with the one-period gate and the
+# 4 MHz coupling (tt with the gate's clock delay, ss_cold and ff_hot without). A detector run of
 # each draw would cost about 34 CPU-s, more than a draw's budget. The DC
 # step's sign follows the IF's phase at the window, which the model does not
 # know, so the search runs with each sign and the worse result is the row's.
-DETECT_MV = {"tt": (2.72, 1.87), "ss_cold": (2.84, 1.95), "ff_hot": (2.24, 3.01)}
+DETECT_MV = {"tt": (2.19, 0.52), "ss_cold": (2.46, 0.81), "ff_hot": (1.72, 0.13)}
 STEP_MV = 0.7
 DC_STEP_MV = 20.0
 

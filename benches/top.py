@@ -8,7 +8,7 @@ import numpy as np
 
 from harmix.bench import ROOT, SimulationError, figure, main, say
 from harmix.decisions import count_right
-from harmix.frontend import (IF_NOMINAL, frame_start, harmix_instance, integrate_window, kit_cells,
+from harmix.frontend import (IF_NOMINAL, LO_SETTLED, frame_start, harmix_instance, integrate_window, kit_cells,
                              lo_in_circuit, lo_pins, rf_source, sequencer, trim_schedule)
 from harmix.measure import tone_amplitude, window
 
@@ -47,7 +47,7 @@ def top(bench, sequence):
     steps = SEQUENCES[sequence]
     bench.max_step = MAX_STEP
     code, vctrl, _ = bench.tune_lo()
-    tone = lo_in_circuit(bench, code, vctrl) + IF_NOMINAL
+    tone = lo_in_circuit(bench, code, vctrl, LO_SETTLED) + IF_NOMINAL
     link_logic(bench)
 
     schedule = [(0.0, steps[0])] + [(frame_start(RELEASE, index), steps[index]) for index in range(1, len(steps))]
@@ -106,6 +106,7 @@ wrdata {sequence}.txt v(ifp) v(ifn) v(rfp) v(rfn) v(xdut.l1p) v(xdut.l1n) v(bett
     figure("power_mw", power * 1e3)
     figure("pin_mv", pins * 1e3)
     figure("lo_mhz", lo_run / 1e6)
+    figure("if_mhz", intermediate / 1e6)
     for index, amplitude in enumerate(amplitudes, start=1):
         figure(f"if{index}_mv", amplitude * 1e3)
     for index, decision in enumerate(decisions, start=1):

@@ -10,12 +10,13 @@ xmpd   pd   ib   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=4   l=2 nf=1 ad=1.16 as
 xpd    pd   pd   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=4   l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * input coupling
-* 0.6 pF and 130 kohm: a 2 MHz corner, -0.6 dB at 5 MHz, so a step in the
-* TIA's DC after a code change has mostly decayed by the end of the settle
+* 0.6 pF and 67 kohm: a 4 MHz corner, -2.1 dB at 5 MHz. A step in the TIA's
+* DC after a code change decays by 40 ns a neper, so little of it is left
+* when the gate opens, 150 ns or more after the change.
 xcap   inp  gp             sky130_fd_pr__cap_mim_m3_1 w=17.2 l=17.2
 xcan   inn  gn             sky130_fd_pr__cap_mim_m3_1 w=17.2 l=17.2
-xrbp   gp   vbg  vss       sky130_fd_pr__res_high_po w=0.35 l=130
-xrbn   gn   vbg  vss       sky130_fd_pr__res_high_po w=0.35 l=130
+xrbp   gp   vbg  vss       sky130_fd_pr__res_high_po w=0.35 l=67
+xrbn   gn   vbg  vss       sky130_fd_pr__res_high_po w=0.35 l=67
 
 * gate bias replica
 * vbg sits one pair Vgs above 0.2 V, the tail's headroom at every corner;
@@ -44,15 +45,15 @@ xc2a   d2   g2a  itg  vdd  sky130_fd_pr__pfet_01v8_lvt w=1   l=0.35 nf=1 ad=0.29
 xc2b   d2   g2b  mir  vdd  sky130_fd_pr__pfet_01v8_lvt w=1   l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * mirror
-* Outside integration both pair currents and the mirror output meet at the
-* diode, so the operating point does not move when int toggles. Low-voltage
+* Outside the gate both pair currents and the mirror output meet at the
+* diode, so the operating point does not move when the gate toggles. Low-voltage
 * cascodes hold the output current while the integrator swings 0.45 V.
 xmd    md   mir  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=8   l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmdc   mir  pcas md   vdd  sky130_fd_pr__pfet_01v8_lvt w=8   l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmo    mo2  mir  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=8   l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmoc   mo   pcas mo2  vdd  sky130_fd_pr__pfet_01v8_lvt w=8   l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xso1   mo   int_b itg vdd  sky130_fd_pr__pfet_01v8_lvt w=1   l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xso2   mo   int  mir  vdd  sky130_fd_pr__pfet_01v8_lvt w=1   l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xso1   mo   gate_b itg vdd  sky130_fd_pr__pfet_01v8_lvt w=1   l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xso2   mo   gate mir  vdd  sky130_fd_pr__pfet_01v8_lvt w=1   l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * cascode bias
 * 0.15 V across the resistor is the mirror devices' Vds
@@ -119,13 +120,33 @@ xse    s    sb   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 
 xsf    s    sb   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * commutator drive
-x1a    s    int  g1a  vdd vss rect_nand
+x1a    s    gate g1a  vdd vss rect_nand
 x1b    g1a  g1b  vdd vss  rect_inv
-x2a    sb   int  g2a  vdd vss rect_nand
+x2a    sb   gate g2a  vdd vss rect_nand
 x2b    g2a  g2b  vdd vss  rect_inv
 
+* one IF period
+* int only arms the gate. The gate opens at the first sign edge after int and
+* closes one IF period later, at the next edge of the same polarity, so a
+* reading integrates whole periods whatever the IF and its phase; int falling
+* clears it. The latch keeps the sign seen when int rose, and the XOR rises at
+* every second sign edge after it. The flip-flops' clock is held low until
+* about 1 ns after int rises: a sign edge caught by the closing latch leaves a
+* runt on the XOR, which would otherwise set q1 as the clear lets go and close
+* the gate half a period early. The clock is then also low whenever the clear
+* is released, which the flip-flops need.
+x4a    int  int_b vdd vss rect_inv
+x4b    s    int_b int  p    p_b  vdd vss rect_latch
+x4c    s    sb   p    p_b  edge_x vdd vss rect_xor
+x4d    edge_x int_d edge_b vdd vss rect_nand
+x4e    edge_b edge vdd vss  rect_inv
+x4k    int_b int_d vdd vss  rect_delay
+x4f    vdd  edge edge_b int_b q1 q1_b vdd vss rect_dff
+x4g    q1   edge edge_b int_b q2 q2_b vdd vss rect_dff
+x4i    q1_b q2   gate vdd vss rect_nor2
+x4j    gate gate_b vdd vss  rect_inv
+
 * control
-x3a    int  int_b vdd vss rect_inv
 x3b    dump dump_b vdd vss rect_inv
 x3c    hold_a hold_a_b vdd vss rect_inv
 x3d    hold_b hold_b_b vdd vss rect_inv
@@ -149,6 +170,59 @@ xpb    y    b    vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 
 xna    y    a    mid  vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xnb    mid  b    vss  vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends rect_nand
+
+.subckt rect_nor2 a b y vdd vss
+xpa    m1   a    vdd  vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xpb    y    b    m1   vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xna    y    a    vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnb    y    b    vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends rect_nor2
+
+* about 1 ns from a to y, inverted, from long channels
+.subckt rect_delay a y vdd vss
+xp1    d1   a    vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=1 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xn1    d1   a    vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp2    d2   d1   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=1 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xn2    d2   d1   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp3    d3   d2   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=1 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xn3    d3   d2   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp4    d4   d3   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=1 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xn4    d4   d3   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp5    y    d4   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xn5    y    d4   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends rect_delay
+
+* on while en is high
+.subckt rect_tg a b en en_b vdd vss
+xn     a    en   b    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp     a    en_b b    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+.ends rect_tg
+
+* transparent while en is high
+.subckt rect_latch d en en_b q q_b vdd vss
+xi     d    la   en   en_b vdd vss rect_tg
+xa     la   q_b  vdd vss  rect_inv
+xb     q_b  q    vdd vss  rect_inv
+xf     q    la   en_b en  vdd vss rect_tg
+.ends rect_latch
+
+* a XOR p from a and its complement
+.subckt rect_xor a a_b p p_b y vdd vss
+xt     a    y    p_b  p    vdd vss rect_tg
+xc     a_b  y    p    p_b  vdd vss rect_tg
+.ends rect_xor
+
+* rising edge; clr high holds q low and leaves it low when released
+.subckt rect_dff d clk clk_b clr q q_b vdd vss
+xmi    d    ma   clk_b clk vdd vss rect_tg
+xmn    ma   clr  mb   vdd vss rect_nor2
+xmv    mb   mc   vdd vss  rect_inv
+xmf    mc   ma   clk  clk_b vdd vss rect_tg
+xsi    mb   sa   clk  clk_b vdd vss rect_tg
+xsn    sa   clr  q    vdd vss rect_nor2
+xsv    q    q_b  vdd vss  rect_inv
+xsf    q_b  sa   clk_b clk vdd vss rect_tg
+.ends rect_dff
 
 .subckt rect_nor3 a b c y vdd vss
 xpa    m1   a    vdd  vdd  sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62

@@ -458,3 +458,146 @@ corners and crossings; no whole-circuit run was part of the review.
        0.081 V at the ff_rc_high crossing.
      - None needed: positive at every corner and crossing run.
      - ``margin_core_foot_trim`` of ``chain``; crossings table.
+
+6. Review of the start-up search on transistors
+===============================================
+
+The whole start-up search was run on transistors: ``cal_top`` in d_cosim
+driving the trim pins and the detector through 100 ohm, under the start-up
+tone at -22 dBm, on the drawn cell's extraction, one mismatch draw a run, two
+draws at tt and two at ss_cold. Far from the null the search walked the right
+way; near it, where the IF residual is 2 to 5 mV, its decisions stopped
+following the residual (one draw stayed at the mid code with a 2.2 times
+smaller residual one step away, another ended 1 LSB from the best code). The
+findings below come from those runs' waveforms.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 6 30 30 28
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - TR-2
+     - high
+     - The reading window was 8 clocks (200 ns), one IF period only at
+       exactly 5.000 MHz, while the start-up tone's IF moves one for one
+       with the LO's error (4.87 to 5.33 MHz in the search runs). Held
+       readings of a steady 10 mV tone scattered by 3.0 mV peak to peak at
+       5.3 MHz and 3.7 mV at 5.66 MHz, more than a 10 % step moves them.
+     - The rectifier's int pin only arms a gate that opens at the first
+       sign edge and closes one IF period later, at the next edge of the
+       same polarity; the frame is 24 cycles with 14 of int
+       (``doc/notes/rect-if-window.md``).
+     - ``detect_if`` (67 decisions on 5 % steps at 7 and 30 mV, both
+       orders, 8 start phases, 4.7 and 5.3 MHz, all right, at every
+       corner); ``detect``; ``top`` and ``top_lsb`` on the new frame.
+   * - TR-3
+     - medium
+     - The tone runs' IF landed at 5.66, 5.06 and 6.76 MHz at tt, ss_cold
+       and ff_hot and at 9.35 MHz at the ff_rc_high crossing, against the
+       5 MHz at which ``cg`` is specified. The placing run read the LO at
+       60 to 100 ns, while the ring was still settling (1.57 MHz high at
+       ff_hot), and the wanted tone's IF moves three times as far.
+     - The placing run is the tone runs' deck without a tone and reads the
+       LO at 140 to 180 ns; a tone run whose own LO puts its IF more than
+       1 % from 5 MHz is placed again from it
+       (``doc/notes/chain-if-placement.md``). ``model_cg`` and ``top``
+       place their tones from the same settled reading.
+     - ``chain_if`` (the wanted IF that ``chain`` measured, 4.9 to 5.1 MHz)
+       at every corner; ``chain`` at the crossings.
+   * - TR-8
+     - high
+     - A code change disturbed the reading after it: the TIA's differential
+       DC moved by up to 6 to 9 mV for 1 LSB and 12 to 18 mV for the
+       mid-code carry, and the IF amplitude took 200 to 300 ns to settle
+       while the reading integrated from 100 ns on. The segments' source
+       switches kick vbn by 4.8 mV, and the footers' missing current swings
+       the TIA inputs' common mode by about 100 mV for a microsecond
+       (``doc/notes/core-code-step.md``).
+     - 20 pF on vbn and 10 pF on vbp; the settle is 6 cycles (150 ns) and
+       the rectifier's coupling corner went from 2 to 4 MHz, so a 20 mV DC
+       step moves a 7 mV reading by at most 0.81 mV. The DC step itself is
+       not reduced: the worst carry step of 40 samples is 31 mV at tt,
+       over the 20 mV that ``detect_dc_step`` covers
+       (``code_dc_step`` in ``signoff/pending``).
+     - ``code_step`` (40 samples at every corner): ``code_dc_step`` and
+       ``code_settle``; ``detect_dc_step``; ``make calibrate``.
+
+7. Review of the reading window and the 24-cycle frame
+======================================================
+
+The rectifier's gate, the 24-cycle frame and the faster input coupling were
+reviewed by a reader who had no part in them, with runs of the rectifier and
+comparator alone on the schematic at tt, ss_cold and ff_hot (headroom up to
+99 mV at the TIA output at 4.7 MHz, a sweep of the IF's sign edge across the
+rise of int in steps of 10 to 20 ps, a tone below the limiter's reach), a
+flip-flop test and the logic testbench. Mismatch, the extracted layout, a
+supply ramp into the rectifier and whole-circuit runs were not part of it.
+The bias-line decoupling of TR-8 came after the review and was not part of it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 6 30 30 28
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - RV-1
+     - medium
+     - A sign edge that the closing latch catches leaves a runt on the XOR
+       as the flip-flops' clear lets go; q1 takes it, the next edge of the
+       other polarity sets q2, and the gate is open for half a period. At
+       ss_cold the held reading read 581.8 mV against 566.0 mV, with the edge
+       0.27 ns before int_b fell (a window of under 20 ps; under 10 ps at
+       ff_hot). At exactly 5.000 MHz a frame is three whole periods, so a
+       part sitting in that window would misread every frame.
+     - The flip-flops' clock is held low until about 1 ns after int rises
+       (``rect_delay``, five long-channel inverters, and a NAND on the
+       XOR). Over the same sweep at ss_cold and ff_hot (17 points each, 11
+       ps apart, across the failing point) every reading held within 0.37
+       and 0.27 mV of the others.
+     - ``detect_if`` (its frames start at 8 phases at 4.7 and 5.3 MHz; two
+       of its decisions at tt failed with the runt before the fix).
+   * - RV-2
+     - medium
+     - ``rect_dff``'s clear leaves q high if the clock is high when the
+       clear is released.
+     - With RV-1's fix the clock is low whenever the clear is released; the
+       comment in ``rect.spice`` says that the flip-flops need it.
+     - RV-1's sweep.
+   * - RV-3
+     - high
+     - ``detect_if`` expected the opposite decision in every case.
+     - Expected decision inverted (q is high when A holds the smaller
+       amplitude).
+     - ``detect_if`` at tt: 65 of 67 right before RV-1's fix, both misses
+       the runt.
+   * - RV-4
+     - medium
+     - The first reading's compare kicks the held reading by 7.4 mV (ha from
+       737.35 to 729.97 mV), because the other cap still sits at its
+       power-up level; a 5 % step at 30 mV moves a reading by 4.8 mV.
+     - ``seq`` gives no auto-zero and no compare in the first frame, whose
+       decision is not used; ``detect_if`` starts with a reading that is not
+       counted.
+     - ``logic`` (testbench and reset test); ``top``, ``top_lsb``.
+   * - RV-5
+     - high
+     - The 24-cycle frame makes ``top``, ``top_lsb`` and ``detect`` about
+       1.5 times longer, and ``detect_if`` and ``code_step`` are new: about
+       320 to 350 CPU-min against 300.
+     - See the CPU table in ``doc/datasheet.md`` (7.1) for the clean-clone
+       run of this change.
+     - CI time printed by ``.ci/run``.
+   * - RV-6
+     - low
+     - q2 clears about 12 ps before q1 when int falls, a runt of 10 ps on
+       the gate as hold rises.
+     - None needed: the charge of a 10 ps runt on the commutator is far
+       below a millivolt on the integrator.
+     - Not measured on its own.

@@ -11,10 +11,10 @@ from . import margins
 from .measure import tone_amplitude
 
 CLOCK_PERIOD = 25e-9
-FRAME_CYCLES = 16
+FRAME_CYCLES = 24
 FRAME = FRAME_CYCLES * CLOCK_PERIOD
-SETTLE_CYCLES = 4
-INTEGRATE_CYCLES = 8
+SETTLE_CYCLES = 6
+INTEGRATE_CYCLES = 14
 
 CONTROLS = ("int", "dump", "hold_a", "hold_b", "az", "cmp_clk")
 SEQUENCER_OUTPUTS = ("step", "int", "hold_a", "hold_b", "az", "cmp_clk", "dump", "better", "valid")
@@ -136,18 +136,23 @@ def kit_cells():
 
 LO_CHECK = 100e-9
 
+# In the whole circuit the ring settles from en for some 150 ns: at ff_hot it
+# read 1.57 MHz above its settled frequency at 60 to 100 ns, and within 6 kHz
+# from 130 ns on. A run that places a tone at the third harmonic reads it at
+# 140 to 180 ns.
+LO_SETTLED = 180e-9
 
-def lo_in_circuit(bench, code, vctrl):
-    """The LO frequency with the real core load and supply, from a short whole-circuit
-    run without a tone; the tones are placed from it. The operating point before it
-    gives the current sources' margins."""
+
+def lo_in_circuit(bench, code, vctrl, stop=LO_CHECK):
+    """The LO frequency over the last 40 ns before `stop`, from a whole-circuit run
+    that is the tone runs' deck without a tone; the tones are placed from it. The
+    operating point before it gives the current sources' margins."""
     body = f"""
 vsup vdd 0 {{vdd}}
+{rf_source([])}
 {lo_pins(bench.vdd, code, vctrl)}
 {static_trims(bench.vdd, (16, 16))}
 {held_controls(bench.vdd)}
-rsrcp rfp 0 200
-rsrcn rfn 0 200
 {harmix_instance()}
 .options klu trtol={TRTOL}
 .control
@@ -155,16 +160,16 @@ op
 {margins.control()}
 destroy all
 save v(xdut.l1p) v(xdut.l1n)
-tran 10p {LO_CHECK:.6g} 0 {bench.max_step:.3g}
+tran 10p {stop:.6g} 0 {bench.max_step:.3g}
 set wr_singlescale
 set wr_vecnames
 wrdata lo_check.txt v(xdut.l1p) v(xdut.l1n)
 .endc"""
-    log = bench.run("lo_check", "LO in the whole circuit", body)
+    log = bench.run("lo_check", "LO in the whole circuit", body, simulated=stop)
     for label, margin in margins.read(log.read_text()).items():
         figure(f"margin_{label}", margin)
     wave = bench.waves("lo_check")
-    frequency = bench.ring_frequency(wave, "xdut.l1", LO_CHECK - 40e-9)
+    frequency = bench.ring_frequency(wave, "xdut.l1", stop - 40e-9)
     say(f"LO in the whole circuit: {frequency / 1e6:.4f} MHz")
     return frequency
 
@@ -208,3 +213,41 @@ wrdata {name}.txt v(ifp) v(ifn) v(rfp) v(rfn) v(xdut.l1p) v(xdut.l1n)
     say(f"{name}: LO {lo / 1e6:.4f} MHz, IF {intermediate / 1e6:.4f} MHz, "
         f"IF {if_amplitude * 1e3:.4f} mV, pins {pin_amplitude * 1e3:.4f} mV")
     return lo, intermediate, if_amplitude, pin_amplitude
+
+
+# tone placement from the LO of the tone run
+
+# A run whose IF lands more than IF_TOLERANCE from IF_NOMINAL is placed again
+# from the LO it measured itself, and the runs stop after PLACEMENTS.
+IF_TOLERANCE = 0.01
+PLACEMENTS = 2
+
+
+def replaced_tone(tone, harmonic, lo):
+    """The tone for a rerun, IF_NOMINAL above the harmonic of the LO that the run
+    at `tone` measured; None when that run's IF is within IF_TOLERANCE."""
+    for label, value in (("tone", tone), ("LO", lo)):
+        if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+            raise ValueError(f"{label} frequency {value!r} is not a positive number")
+    if harmonic not in (1, 3):
+        raise ValueError(f"harmonic {harmonic!r} is neither 1 nor 3")
+    if abs(tone - harmonic * lo - IF_NOMINAL) <= IF_TOLERANCE * IF_NOMINAL:
+        return None
+    return harmonic * lo + IF_NOMINAL
+
+
+def placed_tone_run(bench, name, code, vctrl, lo, dbm, harmonic, trims=(16, 16)):
+    """tone_run with the tone IF_NOMINAL above the harmonic of `lo`, placed again
+    from the run's own LO while its IF is off; returns the last run's figures."""
+    tone = harmonic * lo + IF_NOMINAL
+    for placement in range(1, PLACEMENTS + 1):
+        label = name if placement == 1 else f"{name}_{placement}"
+        result = tone_run(bench, label, code, vctrl, tone, dbm, harmonic, trims)
+        again = replaced_tone(tone, harmonic, result[0])
+        if again is None:
+            return result
+        say(f"{label}: IF {result[1] / 1e6:.4f} MHz, more than {IF_TOLERANCE:.0%} from "
+            f"{IF_NOMINAL / 1e6:g} MHz" + (f"; placed again at {again / 1e6:.4f} MHz"
+                                           if placement < PLACEMENTS else f" after {PLACEMENTS} runs"))
+        tone = again
+    return result

@@ -19,15 +19,18 @@ module seq (
   output logic new_better
 );
 
-  // frame of 16 cycles
-  localparam logic [3:0] SETTLE_LAST = 4'd3;
-  localparam logic [3:0] INT_LAST    = 4'd11;
-  localparam logic [3:0] HOLD        = 4'd12;
-  localparam logic [3:0] AUTO_ZERO   = 4'd13;
-  localparam logic [3:0] COMPARE     = 4'd14;
-  localparam logic [3:0] DUMP        = 4'd15;
+  // frame of 24 cycles
+  // int is held for 14 cycles because the rectifier integrates one IF period
+  // from the first sign edge inside it: half a period at 4.7 MHz to wait and a
+  // whole one to integrate
+  localparam logic [4:0] SETTLE_LAST = 5'd5;
+  localparam logic [4:0] INT_LAST    = 5'd19;
+  localparam logic [4:0] HOLD        = 5'd20;
+  localparam logic [4:0] AUTO_ZERO   = 5'd21;
+  localparam logic [4:0] COMPARE     = 5'd22;
+  localparam logic [4:0] DUMP        = 5'd23;
 
-  logic [3:0] cycle;
+  logic [4:0] cycle;
   logic       first;
   logic       best_b;
 
@@ -35,21 +38,21 @@ module seq (
   logic new_b;
   assign new_b = ~best_b;
 
-  logic [3:0] next_cycle;
-  assign next_cycle = cycle + 4'd1;
+  logic [4:0] next_cycle;
+  assign next_cycle = (cycle == DUMP) ? 5'd0 : cycle + 5'd1;
 
   // q is high when ha > hb, and a held reading falls as the IF amplitude rises:
   // a new reading is better (a smaller residual) when it is the higher one
   assign new_better = new_b ? ~q : q;
 
   // a search changes its codes on the frame's last edge, with the decision,
-  // so that every code settles the full four cycles
+  // so that every code settles the full six cycles
   assign frame_end = (cycle == DUMP);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       // dump holds the integrator empty in reset, so the first reading starts from zero
-      cycle     <= 4'd0;
+      cycle     <= 5'd0;
       first     <= 1'b1;
       best_b    <= 1'b1;
       step      <= 1'b0;
@@ -63,12 +66,15 @@ module seq (
       valid     <= 1'b0;
     end else begin
       cycle     <= next_cycle;
-      step      <= (next_cycle == 4'd0);
+      step      <= (next_cycle == 5'd0);
       integrate <= (next_cycle > SETTLE_LAST) && (next_cycle <= INT_LAST);
       hold_a    <= (next_cycle == HOLD) && !new_b;
       hold_b    <= (next_cycle == HOLD) && new_b;
-      az        <= (next_cycle == AUTO_ZERO);
-      cmp_clk   <= (next_cycle == COMPARE);
+      // The first reading has nothing to be compared with, and the other cap
+      // still sits at its power-up level: a comparison there would kick the
+      // held reading by several mV.
+      az        <= (next_cycle == AUTO_ZERO) && !first;
+      cmp_clk   <= (next_cycle == COMPARE) && !first;
       dump      <= (next_cycle == DUMP);
 
       // decision at the end of the dump cycle

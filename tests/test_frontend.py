@@ -29,10 +29,10 @@ def test_frames_follow_the_first_edge_after_release():
     assert first_edge(release) == pytest.approx(0.375e-6)
     # cycle 0 of the first frame is the one that ends at the first edge
     assert frame_start(release, 0) == pytest.approx(0.35e-6)
-    assert frame_start(release, 2) == pytest.approx(0.35e-6 + 0.8e-6)
+    assert frame_start(release, 2) == pytest.approx(0.35e-6 + 1.2e-6)
     start, stop = integrate_window(release, 1)
-    assert start == pytest.approx(0.35e-6 + 0.4e-6 + 4 * CLOCK_PERIOD)
-    assert stop - start == pytest.approx(200e-9)
+    assert start == pytest.approx(0.35e-6 + 0.6e-6 + 6 * CLOCK_PERIOD)
+    assert stop - start == pytest.approx(350e-9)
 
 
 def test_release_on_an_edge_waits_for_the_next():

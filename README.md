@@ -106,6 +106,12 @@ chain` and the other bench names (`make top`, `make lo_range`, ...) run one
 bench at one corner; `make model_trim` runs the model's trim on the 40
 mismatch draws of one corner. `make crossings` runs each block's shortest bench and the
 chain at the crossing corners of `crossings/crossings.toml`, outside CI.
+`make calibrate` runs the whole start-up search on transistors, outside CI:
+the trim logic in d_cosim drives the trims and the detector of the whole
+circuit under the start-up tone, two mismatch draws at tt and two at
+ss_cold, each a run of about 2.5 to 4 CPU-hours, and writes
+`build/calibrate/table.md` with the codes found, the best code from tone
+runs of the same draw and the rejection before and after.
 
 The trim logic has two targets of its own. `make cal` runs its self-checking
 testbench and its reset test in Icarus, and `make flow` takes it through the

@@ -69,12 +69,14 @@ differential IF amplitude over the source's EMF/2. Rejection compares the IF
 amplitude per differential pin amplitude of the wanted tone (3 f_LO + 5 MHz) and
 of the blocker (f_LO + 5 MHz), both measured in the run, which takes the balun
 out; the two tones enter at the same port power. Tones are placed from the LO
-frequency measured in a short whole-circuit run, and the IF is measured at its
-actual frequency over whole periods.
+frequency measured, once the ring has settled, in the tone runs' own deck
+without a tone; a tone run whose own LO puts its IF more than 1 % from 5 MHz
+is placed again from that LO. The IF is measured at its actual frequency over
+whole periods.
 
 ### 4.2 Reading sequence
 
-The sequencer runs at 40 MHz. One reading takes 16 cycles (400 ns), in the order
+The sequencer runs at 40 MHz. One reading takes 24 cycles (600 ns), in the order
 below. A new reading always goes to the hold cap that does not hold the best
 reading so far, so every reading is compared with the best one before it. The
 rectifier's held level falls as the IF amplitude rises, so the new reading is the
@@ -82,12 +84,18 @@ better one when it is the higher.
 
 | cycles | signal high | action |
 |---|---|---|
-| 0 to 3 | none | settling after a trim change |
-| 4 to 11 | int | rectified IF integrated for 200 ns, one IF period |
-| 12 | hold_a or hold_b | integrator sampled onto the cap not holding the best reading |
-| 13 | az | comparator preamp stores its offset |
-| 14 | cmp_clk | StrongARM decision, held in its SR latch |
-| 15 | dump | integrator reset; the decision is registered at the end of the cycle |
+| 0 to 5 | none | settling after a trim change (150 ns) |
+| 6 to 19 | int | gate armed; the rectified IF is integrated over one IF period |
+| 20 | hold_a or hold_b | integrator sampled onto the cap not holding the best reading |
+| 21 | az | comparator preamp stores its offset |
+| 22 | cmp_clk | StrongARM decision, held in its SR latch |
+| 23 | dump | integrator reset; the decision is registered at the end of the cycle |
+
+The integration window is taken from the IF itself, because the IF moves one
+for one with the LO's error. While int is high the rectifier opens its gate
+at the first sign change of the IF and closes it one IF period later, at the
+next sign change of the same polarity. The 14 cycles of int hold half a
+period of wait and a whole period down to an IF of 4.7 MHz.
 
 The integrator is held dumped while the sequencer is in reset, so the first
 reading starts from zero; the first reading is not compared. The start-up tone is
@@ -301,12 +309,12 @@ together at the first decision. Drawn by `doc/plots.py`.
 | LO | `circuits/lo_vco.spice` | three-stage current-starved differential ring with cross pairs; starving current in units of about 2.7 uA from a (vdd − Vgs)/R reference, two always on and 1, 2, 4 and 8 on the coarse code; vctrl adds up to about 2.7 units, about two code steps; en low holds the ring at rest | see `top.power_mw` (whole circuit) |
 | mixer quad | `circuits/mixer_quad.spice` | NMOS switches W 5 um in two fingers, Ron about 90 ohm at full gate drive; W 10 um loaded the 400 ohm pins to about 30 ohm (`doc/notes/mixer-pin-loading.md`) | none |
 | Gm | `circuits/gm_trim.spice` | inverter pair in weak inversion (gm/Id near 24 n, 17 p), shared header and footer, 84 units main plus binary trim segments of 1 to 16 units; gain (84 + code)/100; a unit is a 8u/2u header, 5u inverters (L 0.35 p, 0.26 n) and a 7.5u/1.5u footer, weights set by W in fingers of 7.5 um or wider for the headers and footers | about 1 uA a unit, 100 units a path |
-| core | `circuits/core.spice` | the drawn cell `mixgm` (`circuits/mixgm.spice`: three quads and three Gm), Cac 4 pF with 1.3 Mohm gate bias, trip-point replica for vcm, pfet-input common-mode loop on a 2 × 3 pF integrator, power-up precharge of the Gm gates | bias 5 uA in |
+| core | `circuits/core.spice` | the drawn cell `mixgm` (`circuits/mixgm.spice`: three quads and three Gm), Cac 4 pF with 1.3 Mohm gate bias, trip-point replica for vcm, pfet-input common-mode loop on a 2 × 3 pF integrator, 20 pF on vbn and 10 pF on vbp against the segments' switching kick, power-up precharge of the Gm gates | bias 5 uA in |
 | TIA | `circuits/tia.spice` | two-stage Miller amplifier, W 360 um input pair at 40 uA a side in weak inversion, Cc 0.52 pF, R_F 20 kohm and C_F 0.3 pF, CMFB pair W 60 with 9 kohm degeneration, start-up sinks | bias 5 uA in |
-| rectifier | `circuits/rect.spice` | 0.6 pF and 130 kohm coupling (2 MHz corner), weak-inversion pair with commutator and mirror, integrator with dump, follower and two hold caps A and B with half-size dummies | bias 5 uA in |
+| rectifier | `circuits/rect.spice` | 0.6 pF and 67 kohm coupling (4 MHz corner), weak-inversion pair with commutator and mirror, a gate of one IF period from the limited sign (latch, XOR and two flip-flops), integrator with dump, follower and two hold caps A and B with half-size dummies | bias 5 uA in |
 | comparator | `circuits/comp.spice` | pfet preamp with its offset stored on az, input selector with a charge-returning mirror copy, second stage, StrongARM and SR latch | bias 5 uA in |
 | bias | `circuits/bias.spice` | beta multiplier of a standard and a low-Vt nfet of equal size, low-Vt pfet mirror, kick start-up, four 5 uA outputs with L 2 um | four 5 uA outputs |
-| sequencer | `logic/seq.sv` | 40 MHz, 16 cycles a reading, best-cap bookkeeping; run in ngspice through d_cosim and the kit's buffer cells | digital |
+| sequencer | `logic/seq.sv` | 40 MHz, 24 cycles a reading, best-cap bookkeeping; run in ngspice through d_cosim and the kit's buffer cells | digital |
 | trim search | `logic/cal.sv`, `logic/cal_top.sv` | coordinate descent on trims 2 and 3 from mid code, driving the sequencer; routed on sky130hd (section 6.2) | digital |
 
 The reasons for each size stand in comments beside the devices; the design
@@ -366,7 +374,7 @@ code, whose reading stays held. Path 3 follows in the same way, and a round
 of both paths repeats until a round changes nothing or eight rounds have
 passed, when done rises. A step that would leave 0 to 31 is not tried. New
 codes are applied on the last edge of a reading, with the sequencer's
-decision, so every trial settles four cycles.
+decision, so every trial settles six cycles.
 
 The stock OpenROAD flow (`flow/run.sh`, sky130hd, 40 MHz, the slow
 ss_n40C_1v60 and fast ff_n40C_1v95 Liberty corners, 5 % derate) routes it as

@@ -11,4 +11,6 @@ Attempts, each run as detect on the schematic at tt, ss_cold and ff_hot:
 
 3. The bias resistors alone, with the rest of the committed rectifier: 65 kohm (a 4.1 MHz corner at tt) gave 2.84, 3.55 and 1.42 mV at tt, ss_cold and ff_hot, with detect_step down to 1.69 mV at ff_hot; 50 kohm (5.3 MHz) gave 1.84, 2.93 and 0.41 mV, with detect_step 1.42 mV at ff_hot, missed. Dropped.
 
-Not fixed. The error does not fall as the corner rises: at ss_cold it grew from 1.24 mV (130 kohm) to 3.55 and 2.93 mV. A waveform of the 50 kohm case at ss_cold shows why: the residue's mean over the window fell to 0.54 mV (against 5.3 mV of signal amplitude at the gates), yet the reading written onto hold cap B moved by 3.0 mV at the write, before any comparison. What counts is the part of the residue that correlates with the sign of the IF, weighted towards the start of the window where the residue is largest; the coupling's phase lead at 5 MHz (22 degrees at 130 kohm, 47 degrees at 50 kohm) moves the IF's zero crossings against the residue's decay, so the figure can grow while the residue shrinks. A held reading moves by about 7 mV per mV of rectified input at the gates (detect_step: 2.7 mV for about 0.4 mV of mean rectified change at tt), so the 1.5 mV limit asks for about 0.2 mV of correlated residue, a hundredth of the step, within 100 ns: with one real pole that costs 3 to 4 dB at 5 MHz, against the margin of detect_step (2.21 mV at ff_hot, limit 1.5). A longer settle is not open either: the code for a reading depends on the decision on the one before, which is taken in cycle 14, so the four settle cycles after the code change are the most that the reading's 16 cycles allow. The best figure stays that of the committed rectifier (1.89, 1.24 and 3.18 mV), and the row stands in `signoff/pending`.
+The three attempts above left the figure at 1.89, 1.24 and 3.18 mV, and the analysis that closed them assumed the fixed window that opened right at the end of a 100 ns settle.
+
+4. With the reading window taken from the IF (`doc/notes/rect-if-window.md`) the frame grew to 24 cycles with 6 settle cycles (150 ns), and the gate opens at the first sign edge after that, 150 to 256 ns after the step at 4.7 MHz. The same 65 kohm class of corner then works: 67 kohm (l 67 um, a 4.0 MHz corner, 40 ns a neper) gave 0.47, 0.81 and 0.13 mV at tt, ss_cold and ff_hot, with `detect_step` 2.27, 2.46 and 1.72 mV (detect on the schematic, runs of the working tree before the clean-clone run). An 87 kohm corner (3 MHz) gave 0.99 mV at tt, which would leave ff_hot near the limit, so 67 kohm was kept. This is the fix.
