@@ -492,8 +492,9 @@ findings below come from those runs' waveforms.
        same polarity; the frame is 24 cycles with 14 of int
        (``doc/notes/rect-if-window.md``).
      - ``detect_if`` (67 decisions on 5 % steps at 7 and 30 mV, both
-       orders, 8 start phases, 4.7 and 5.3 MHz, all right, at every
-       corner); ``detect``; ``top`` and ``top_lsb`` on the new frame.
+       orders, 8 start phases, 4.7 and 5.3 MHz): 67 of 67 at tt, ss_cold
+       and ff_hot in the clean-clone CI run of 09302e5; ``detect``; ``top``
+       and ``top_lsb`` on the new frame, every decision right in that run.
    * - TR-3
      - medium
      - The tone runs' IF landed at 5.66, 5.06 and 6.76 MHz at tt, ss_cold
@@ -506,8 +507,12 @@ findings below come from those runs' waveforms.
        1 % from 5 MHz is placed again from it
        (``doc/notes/chain-if-placement.md``). ``model_cg`` and ``top``
        place their tones from the same settled reading.
-     - ``chain_if`` (the wanted IF that ``chain`` measured, 4.9 to 5.1 MHz)
-       at every corner; ``chain`` at the crossings.
+     - ``chain_if`` (the wanted IF that ``chain`` measured, 4.9 to 5.1 MHz):
+       5.02, 5.00 and 5.00 MHz at tt, ss_cold and ff_hot in the clean-clone
+       CI run of 09302e5; ``chain`` at ff_rc_high, 5.03 MHz (one run before
+       that CI run). ``top`` places its tone from the same LO reading but
+       runs its LO elsewhere (IF 4.35 MHz at ff_hot), listed as ``top_if``
+       in ``signoff/pending``.
    * - TR-8
      - high
      - A code change disturbed the reading after it: the TIA's differential
@@ -523,8 +528,11 @@ findings below come from those runs' waveforms.
        not reduced: the worst carry step of 40 samples is 31 mV at tt,
        over the 20 mV that ``detect_dc_step`` covers
        (``code_dc_step`` in ``signoff/pending``).
-     - ``code_step`` (40 samples at every corner): ``code_dc_step`` and
-       ``code_settle``; ``detect_dc_step``; ``make calibrate``.
+     - ``code_step`` (40 samples at every corner): ``code_dc_step`` 31.4,
+       34.3 and 27.1 mV and ``code_settle`` 0.052, 0.040 and 0.219 at tt,
+       ss_cold and ff_hot (both in ``signoff/pending``); ``detect_dc_step``
+       0.52, 0.80 and 0.06 mV, met (all in the clean-clone CI run of
+       09302e5); ``make calibrate`` (``doc/datasheet.md``, 5.3).
 
 7. Review of the reading window and the 24-cycle frame
 ======================================================
@@ -591,9 +599,11 @@ The bias-line decoupling of TR-8 came after the review and was not part of it.
      - The 24-cycle frame makes ``top``, ``top_lsb`` and ``detect`` about
        1.5 times longer, and ``detect_if`` and ``code_step`` are new: about
        320 to 350 CPU-min against 300.
-     - See the CPU table in ``doc/datasheet.md`` (7.1) for the clean-clone
-       run of this change.
-     - CI time printed by ``.ci/run``.
+     - Not settled. ``code_step`` takes a 2 ns largest step (its figures
+       move by under 0.5 %). The clean-clone CI run of 09302e5 took 404.6
+       CPU-min with four ``make calibrate`` runs sharing the cores, and was
+       not repeated alone (``ci_cpu`` in ``signoff/pending``).
+     - CI time printed by ``.ci/run`` (``doc/datasheet.md``, 7.1).
    * - RV-6
      - low
      - q2 clears about 12 ps before q1 when int falls, a runt of 10 ps on

@@ -26,54 +26,59 @@ the LO fundamental is rejected.
 ## Results
 
 The table is `spec/table.md` of `signoff run signoff/harmix.toml`, run whole by
-`.ci/run` in a clean clone of commit ce63aba on 2026-12-22 with an empty HOME,
-alone on an idle 8-core machine (verdict SIGNOFF OPEN: every row that failed
-stands in `signoff/pending`). Every whole-circuit bench (`chain`, `compress`,
-`top`, `top_lsb`, `startup`, `tia_stb`, `gm`, `core_startup`, `noise`)
-simulates the drawn cell `mixgm` from its extraction, with the other blocks
-from their schematics; signoff labels such a row "met on the schematic"
-because the other blocks have no layout. The rows marked (model) are figures of
-the phasor model, whose parameters come from runs on the extracted core.
-`doc/datasheet.md` (section 5) gives every row at each corner. The missed rows
-stand in `signoff/pending` with their reasons. The run took 246.3 CPU-min and
-36 min wall, within the budget of 300 CPU-min.
+`.ci/run` in a clean clone of commit 09302e5 on 2026-12-22 with an empty HOME
+(verdict SIGNOFF OPEN: every row that failed stands in `signoff/pending`).
+Every whole-circuit bench (`chain`, `compress`, `top`, `top_lsb`, `startup`,
+`tia_stb`, `gm`, `core_startup`, `noise`) simulates the drawn cell `mixgm` from
+its extraction, with the other blocks from their schematics; signoff labels
+such a row "met on the schematic" because the other blocks have no layout.
+The rows marked (model) are figures of the phasor model, whose parameters come
+from runs on the extracted core. `doc/datasheet.md` (section 5) gives every
+row at each corner. The run took 404.6 CPU-min and 99 min wall, with four
+`make calibrate` runs sharing the eight cores; it was not repeated alone, so
+whether CI holds the budget of 300 CPU-min on an idle machine is not known
+(`ci_cpu` in `signoff/pending`).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Conversion gain, 50 ohm port to differential IF at 5 MHz, extracted core (transistors) | at least 20 | 23.163 | dB | ff_hot | 23.163 | 26.575 | met on the schematic |
-| Rejection of a tone 5 MHz above the LO fundamental, nominal devices, mid trim, extracted core (transistors) | at least 35 | 60.392 | dB | ss_cold | 60.392 | 66.391 | met on the schematic |
+| Conversion gain, 50 ohm port to differential IF at 5 MHz, extracted core (transistors) | at least 20 | 23.455 | dB | ff_hot | 23.455 | 26.419 | met on the schematic |
+| Rejection of a tone 5 MHz above the LO fundamental, nominal devices, mid trim, extracted core (transistors) | at least 35 | 60.358 | dB | ss_cold | 60.358 | 66.454 | met on the schematic |
 | Part of 798 to 826 MHz that no coarse code reaches over the control-voltage range (transistors) | at most 0 | 0 | MHz | tt temp=-40 | 0 | 0 | met on the schematic |
-| Gain change at -32 dBm in-band input against small-signal gain, absolute (transistors) | at most 1 | 0.0030537 | dB | ss_cold | 0.0030537 | 0.0030537 | met on the schematic |
-| Total supply power, whole circuit running (transistors) | at most 4.5 | 3.9779 | mW | tt | 3.9779 | 3.9779 | met on the schematic |
-| Fundamental rejection after trim, worst of 40 fixed-seed mismatch draws at each corner (model) | at least 30 | 39.284 | dB | ss_cold sample 1 | 39.284 | 65.638 | met on the schematic |
+| Gain change at -32 dBm in-band input against small-signal gain, absolute (transistors) | at most 1 | 0.0042501 | dB | ss_cold | 0.0042501 | 0.0042501 | met on the schematic |
+| Total supply power, whole circuit running (transistors) | at most 4.5 | 3.9786 | mW | tt | 3.9786 | 3.9786 | met on the schematic |
+| Fundamental rejection after trim, worst of 40 fixed-seed mismatch draws at each corner (model) | at least 30 | 39.18 | dB | ss_cold sample 1 | 39.18 | 66.483 | met on the schematic |
 | Whole circuit with its sequencer: three better-or-worse decisions on 4-LSB trim steps under the start-up tone, all right (transistors) | at least 3 | 3 |  | tt | 3 | 3 | met on the schematic |
 | Whole circuit with its sequencer: three decisions on 1-LSB trim steps around the optimum, all right (transistors) | at least 3 | 3 |  | tt | 3 | 3 | met on the schematic |
-| TIA differential loop phase margin, with its real source and load (transistors) | at least 45 | 86.053 | deg | tt | 86.053 | 90.555 | met on the schematic |
-| TIA common-mode feedback loop phase margin (transistors) | at least 45 | 67.209 | deg | ff_hot | 67.209 | 88.174 | met on the schematic |
-| After a supply ramp, every self-biased block within 5% of its final current and the ring oscillating differentially (transistors) | at most 10 | 3.414 | us | tt | 2.73 | 3.414 | met on the schematic |
-| Model conversion gain against the transistor chain's, absolute difference (model) | at most 1 | 0.043704 | dB | ff_hot | 0.023268 | 0.043704 | met on the schematic |
+| TIA differential loop phase margin, with its real source and load (transistors) | at least 45 | 86.05 | deg | tt | 86.05 | 90.554 | met on the schematic |
+| TIA common-mode feedback loop phase margin (transistors) | at least 45 | 67.226 | deg | ff_hot | 67.226 | 88.198 | met on the schematic |
+| After a supply ramp, every self-biased block within 5% of its final current and the ring oscillating differentially (transistors) | at most 10 | 6.144 | us | ss_cold | 3.852 | 6.144 | met on the schematic |
+| Model conversion gain against the transistor chain's, absolute difference (model) | at most 1 | 0.042321 | dB | ff_hot | 0.023397 | 0.042321 | met on the schematic |
 | Self-checking bench of the trim logic around the model: failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Worst setup slack of the routed trim logic, slow and fast corners, 5% derate | at least 0 | 14.721 | ns | tt | 14.721 | 14.721 | met |
-| Worst hold slack of the routed trim logic, slow and fast corners, 5% derate | at least 0 | 0.1224 | ns | tt | 0.1224 | 0.1224 | met |
+| Worst setup slack of the routed trim logic, slow and fast corners, 5% derate | at least 0 | 15.535 | ns | tt | 15.535 | 15.535 | met |
+| Worst hold slack of the routed trim logic, slow and fast corners, 5% derate | at least 0 | 0.0986 | ns | tt | 0.0986 | 0.0986 | met |
 | Routing DRC and antenna violations of the trim logic | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Double-sideband noise figure, estimate from .noise of the IF chain with switch resistance | at most 18 | 21.448 | dB | ff_hot | 17.369 | 21.448 | missed on the schematic (stretch) |
-| 5th-harmonic rejection after trim, worst of 40 draws (model) | at least 25 | 22.856 | dB | ff_hot sample 23 | 22.856 | 66.22 | missed on the schematic (stretch) |
+| Double-sideband noise figure, estimate from .noise of the IF chain with switch resistance | at most 18 | 21.366 | dB | ff_hot | 17.166 | 21.366 | missed on the schematic (stretch) |
+| 5th-harmonic rejection after trim, worst of 40 draws (model) | at least 25 | 22.856 | dB | ff_hot sample 23 | 22.856 | 59.708 | missed on the schematic (stretch) |
+| IF of the wanted tone at the third harmonic, placed from the LO that its own run measured (transistors, extracted core) | at least 4.9, at most 5.1 | 5.0185 | MHz | tt | 5.0032 | 5.0185 | met on the schematic |
 | Transconductance of a path a side at 5 MHz, mid code (transistors) | at least 2 | 2.1046 | mS | ff_hot | 2.1046 | 2.4886 | met |
-| Phase margin of the Gm common-mode loop (transistors) | at least 45 | 69.084 | deg | ff_hot | 69.084 | 84.782 | met |
-| Spread of the mid-code carry step 16 to 15, in LSB (transistors) | at most 0.25 | 0.1274 |  | tt, sigma of 40 samples | 0.1274 | 0.1274 | met |
+| Phase margin of the Gm common-mode loop (transistors) | at least 45 | 53.054 | deg | ff_hot | 53.054 | 69.728 | met |
+| Spread of the mid-code carry step 16 to 15, in LSB (transistors) | at most 0.25 | 0.12745 |  | tt, sigma of 40 samples | 0.12745 | 0.12745 | met |
 | Spread of the phase spacing of quad drives 1 and 2 less 120 deg, fundamental at the gates (transistors) | at most 2 | 1.5153 | deg | ff_hot, sigma of 40 samples | 1.182 | 1.5153 | met on the schematic |
 | Mid-code carry step 16 to 15 of path 2 with nominal devices, in LSB (transistors) | at least 0.75, at most 1.25 | 1.2151 |  | ss_cold | 1.0241 | 1.2151 | met |
-| Core current and common-mode current within 5 % after supply ramps of 1 to 20 us (transistors) | at most 10 | 7.2176 | us | ss_cold tramp=15u | -0.83518 | 7.2176 | met |
-| TIA transimpedance loss at 5 MHz against 10 kHz, with the core as its source (transistors) | at most 2.5 | 1.0003 | dB | ff_hot | 0.85782 | 1.0003 | met on the schematic |
+| Core current and common-mode current within 5 % after supply ramps of 1 to 20 us (transistors) | at most 10 | 7.4196 | us | ss_cold tramp=15u | -0.78887 | 7.4196 | met |
+| TIA transimpedance loss at 5 MHz against 10 kHz, with the core as its source (transistors) | at most 2.5 | 1.0005 | dB | ff_hot | 0.85802 | 1.0005 | met on the schematic |
 | Comparator input offset after auto-zero, sigma under mismatch (transistors) | at most 0.3 | 0.09906 | mV | tt, sigma of 40 samples | 0.09906 | 0.09906 | met on the schematic |
-| Held-reading change for a 10 % amplitude change at 7 mV, four times the offsets' sigma (transistors) | at least 1.5 | 2.2362 | mV | ff_hot | 2.2362 | 2.8418 | met on the schematic |
-| Held-reading change for a 10 % amplitude change at 30 mV (transistors) | at least 1.5 | 10.113 | mV | ss_cold | 10.113 | 20.419 | met on the schematic |
+| Held-reading change for a 10 % amplitude change at 7 mV, four times the offsets' sigma (transistors) | at least 1.5 | 1.7677 | mV | ff_hot | 1.7677 | 2.4815 | met on the schematic |
+| Held-reading change for a 10 % amplitude change at 30 mV (transistors) | at least 1.5 | 13.634 | mV | ss_cold | 13.634 | 18.879 | met on the schematic |
 | Rectifier and comparator: six decisions on known amplitudes in both orders, all right (transistors) | at least 6 | 6 |  | tt | 6 | 6 | met on the schematic |
-| Droop of a held reading over 4 us (transistors) | at most 0.3 | 0.14647 | mV | ff_hot | 0.059181 | 0.14647 | met on the schematic |
-| Difference between hold caps A and B for one input (transistors) | at most 0.3 | 0.10327 | mV | tt | 0.00073253 | 0.10327 | met on the schematic |
-| Change of a 7 mV reading when a 20 mV DC step at the TIA output precedes it by the settle time (transistors) | at most 1.5 | 3.0142 | mV | ff_hot | 1.8705 | 3.0142 | missed on the schematic |
-| Largest departure of a 1-code step from one LSB in the model's code table of paths 2 and 3 (model) | at most 0.5 | 0.20654 | LSB | ss_cold | 0.04513 | 0.20654 | met on the schematic |
+| Droop of a held reading over 4 us (transistors) | at most 0.3 | 0.090373 | mV | ff_hot | 0.021152 | 0.090373 | met on the schematic |
+| Difference between hold caps A and B for one input (transistors) | at most 0.3 | 0.17066 | mV | ss_cold | 0.042006 | 0.17066 | met on the schematic |
+| Change of a 7 mV reading when a 20 mV DC step at the TIA output precedes it by the settle time (transistors) | at most 1.5 | 0.8017 | mV | ss_cold | 0.063163 | 0.8017 | met on the schematic |
+| Decisions on 5 % steps at 7 and 30 mV in both orders, 8 start phases, IF of 4.7 and 5.3 MHz, all right (transistors) | at least 67 | 67 |  | tt | 67 | 67 | met on the schematic |
+| Differential DC step at the TIA output for a 1-LSB change and the carry 16 to 15, worst under mismatch (transistors) | at most 20 | 34.324 | mV | ss_cold sample 25 | 1.1433 | 34.324 | missed on the schematic |
+| Error of the TIA output's IF phasor over one period from the start of integration, 150 ns after a code change, as a fraction of its step (transistors) | at most 0.1 | 0.21893 |  | ff_hot sample 6 | 0.0062597 | 0.21893 | missed on the schematic |
+| Largest departure of a 1-code step from one LSB in the model's code table of paths 2 and 3 (model) | at most 0.5 | 0.20672 | LSB | ss_cold | 0.04526 | 0.20672 | met on the schematic |
 
 The drawn cell's own configuration, `signoff/core.toml`, passed whole in the
 same run (SIGNOFF PASS: DRC with KLayout's deck and Magic's rules, LVS,

@@ -161,7 +161,7 @@ is the row. The rejection at the codes found is `rej_after_db`.
 
 ## 5. Performance
 
-The table below gives the figures of the clean-clone CI run of commit ce63aba
+The table below gives the figures of the clean-clone CI run of commit 09302e5
 (`.ci/run`, empty HOME; SIGNOFF OPEN with only the rows of `signoff/pending`
 open). "extracted" marks a bench that simulates the drawn cell `mixgm` from
 its extraction, with the other blocks from their schematics; "schematic" marks
@@ -173,49 +173,53 @@ high res and cap) and ff_hot (ff, 1.98 V, 85 C, low res and cap).
 
 | figure | unit | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|---|
-| conversion gain, 50 ohm port to IF (`cg`) | dB | ≥ 20 | 25.24 | 26.57 | 23.16 | `chain`, extracted |
-| rejection of a blocker at f_LO + 5 MHz, mid trim (`fund_rej`) | dB | ≥ 35 | 63.8 | 60.4 | 66.4 | `chain`, extracted |
-| IF at which the chain measured | MHz | | 5.66 | 5.06 | 6.76 | `chain`, extracted |
-| gain change at -32 dBm (`compression`) | dB | ≤ 1 | — | 0.003 | — | `compress`, extracted |
+| conversion gain, 50 ohm port to IF (`cg`) | dB | ≥ 20 | 25.23 | 26.42 | 23.46 | `chain`, extracted |
+| rejection of a blocker at f_LO + 5 MHz, mid trim (`fund_rej`) | dB | ≥ 35 | 63.9 | 60.4 | 66.5 | `chain`, extracted |
+| IF of the wanted tone in `chain` (`chain_if`) | MHz | 4.9 to 5.1 | 5.02 | 5.00 | 5.00 | `chain`, extracted |
+| gain change at -32 dBm (`compression`) | dB | ≤ 1 | — | 0.004 | — | `compress`, extracted |
 | supply power, whole circuit (`power`) | mW | ≤ 4.5 | 3.98 | (3.13) | (5.41) | `top`, extracted |
 | right decisions, 4-LSB steps (`function`) | | ≥ 3 | 3 | 3 | 3 | `top`, extracted |
 | right decisions, 1-LSB steps (`function_lsb`) | | ≥ 3 | 3 | — | — | `top_lsb`, extracted |
 | TIA loop phase margin (`tia_pm`) | deg | ≥ 45 | 86.1 | 89.6 | 90.6 | `tia_stb`, extracted core as source |
-| TIA common-mode loop phase margin (`tia_cm_pm`) | deg | ≥ 45 | 74.9 | 88.2 | 67.2 | `tia_stb`, extracted |
+| TIA common-mode loop phase margin (`tia_cm_pm`) | deg | ≥ 45 | 75.0 | 88.2 | 67.2 | `tia_stb`, extracted |
 | TIA loss at 5 MHz, core as source (`tia_gain`) | dB | ≤ 2.5 | 0.86 | 0.96 | 1.00 | `tia_stb`, extracted |
-| settling after a supply ramp (`startup`) | us | ≤ 10 | 3.41 | 2.73 | 2.82 | `startup`, extracted |
-| core settling after ramps of 1 to 20 us (`core_startup`) | us | ≤ 10 | | 7.22 (worst, 15 us ramp) | | `core_startup`, extracted |
+| settling after a supply ramp (`startup`) | us | ≤ 10 | 4.84 | 6.14 | 3.85 | `startup`, extracted |
+| core settling after ramps of 1 to 20 us (`core_startup`) | us | ≤ 10 | 4.22 | 7.42 | 4.06 | `core_startup`, extracted |
 | LO range uncovered, -40 and 85 C (`lo_range`) | MHz | 0 | 0 | 0 | 0 | `lo_range`, schematic |
 | LO phase spacing at the quads, sigma of 40 (`lo_phase`) | deg | ≤ 2 | 1.20 | 1.18 | 1.52 | `lo_phase`, schematic |
 | Gm a side at 5 MHz (`gm_5mhz`) | mS | ≥ 2 | 2.28 | 2.49 | 2.10 | `gm`, extracted |
-| Gm common-mode loop phase margin (`gm_cm_pm`) | deg | ≥ 45 | 74.7 | 84.8 | 69.1 | `gm`, extracted |
+| Gm common-mode loop phase margin (`gm_cm_pm`) | deg | ≥ 45 | 58.8 | 69.7 | 53.1 | `gm`, extracted |
 | mid-code carry step, nominal (`gm_carry_nominal`) | LSB | 0.75 to 1.25 | 1.11 | 1.22 | 1.02 | `gm`, extracted |
 | carry step spread, sigma of 40 at tt (`gm_carry`) | LSB | ≤ 0.25 | 0.127 | | | `gm`, extracted |
 | comparator offset after auto-zero, sigma of 40 at tt (`comp_offset`) | mV | ≤ 0.3 | 0.099 | | | `comp_offset`, schematic |
-| held-reading change, 10 % at 7 mV (`detect_step`) | mV | ≥ 1.5 | 2.72 | 2.84 | 2.24 | `detect`, schematic |
-| held-reading change, 10 % at 30 mV (`detect_step_large`) | mV | ≥ 1.5 | 15.8 | 10.1 | 20.4 | `detect`, schematic |
+| held-reading change, 10 % at 7 mV (`detect_step`) | mV | ≥ 1.5 | 2.19 | 2.48 | 1.77 | `detect`, schematic |
+| held-reading change, 10 % at 30 mV (`detect_step_large`) | mV | ≥ 1.5 | 14.2 | 13.6 | 18.9 | `detect`, schematic |
 | right decisions on known amplitudes (`detect_decisions`) | | ≥ 6 | 6 | 6 | 6 | `detect`, schematic |
-| droop of a held reading over 4 us (`detect_droop`) | mV | ≤ 0.3 | 0.065 | 0.059 | 0.146 | `detect`, schematic |
-| hold caps A against B (`detect_ab`) | mV | ≤ 0.3 | 0.103 | 0.065 | 0.0007 | `detect`, schematic |
-| reading change after a 20 mV DC step (`detect_dc_step`) | mV | ≤ 1.5 | 1.87 (missed) | 1.95 (missed) | 3.01 (missed) | `detect`, schematic |
+| droop of a held reading over 4 us (`detect_droop`) | mV | ≤ 0.3 | 0.028 | 0.021 | 0.090 | `detect`, schematic |
+| hold caps A against B (`detect_ab`) | mV | ≤ 0.3 | 0.042 | 0.171 | 0.051 | `detect`, schematic |
+| reading change after a 20 mV DC step (`detect_dc_step`) | mV | ≤ 1.5 | 0.52 | 0.80 | 0.06 | `detect`, schematic |
+| decisions on 5 % steps at 4.7 and 5.3 MHz, 8 phases (`detect_if`) | | 67 | 67 | 67 | 67 | `detect_if`, schematic |
+| DC step at the TIA output, 1 LSB and the carry, worst of 40 (`code_dc_step`) | mV | ≤ 20 | 31.4 (missed) | 34.3 (missed) | 27.1 (missed) | `code_step`, schematic |
+| IF phasor error 150 ns after a code change, worst of 40 (`code_settle`) | | ≤ 0.1 | 0.052 | 0.040 | 0.219 (missed) | `code_step`, schematic |
 | LO lines of the drawn cell, largest difference (`lo_lines`) | fF | ≤ 2 | 0.49 | 0.49 | 0.49 | `lines` (`signoff/core.toml`), extracted |
 | trim logic testbench, failed checks (`logic_bench`) | | 0 | 0 | | | `logic`, RTL in Icarus |
 | unknown outputs after reset (`logic_reset`) | | 0 | 0 | | | `logic`, RTL in Icarus |
-| DSB noise figure, estimate from .noise (`nf`, stretch) | dB | ≤ 18 | 19.5 (missed) | 17.4 | 21.4 (missed) | `noise`, extracted |
+| DSB noise figure, estimate from .noise (`nf`, stretch) | dB | ≤ 18 | 19.3 (missed) | 17.2 | 21.4 (missed) | `noise`, extracted |
 | model conversion gain against the chain's (`model_cg`) | dB | ≤ 1 | 0.04 | 0.02 | 0.04 | `model_cg`, model against extracted |
-| rejection after trim, worst of 40 draws (`trim`) | dB | ≥ 30 | 41.2 | 39.3 | 42.0 | `model_trim`, model |
+| rejection after trim, worst of 40 draws (`trim`) | dB | ≥ 30 | 42.6 | 39.2 | 42.6 | `model_trim`, model |
 | rejection at mid code, worst of 40 draws (printed beside) | dB | | 26.6 | 25.3 | 25.6 | `model_trim`, model |
 | 5th-harmonic rejection after trim, worst of 40 (`h5_rej`, stretch) | dB | ≥ 25 | 25.8 | 26.3 | 22.9 (missed) | `model_trim`, model |
 | largest code-step departure from 1 LSB, paths 2 and 3 (`model_dnl`) | LSB | ≤ 0.5 | 0.10 | 0.21 | 0.05 | `model_codes`, model |
-| DSB noise figure, model estimate (printed) | dB | | 28.3 | 26.6 | 29.9 | `model_cg`, model |
+| DSB noise figure, model estimate (printed) | dB | | 28.3 | 26.5 | 30.0 | `model_cg`, model |
 
 Blank cells are corners at which the row is not run: `gm_carry` and
 `comp_offset` are drawn at tt, `compression` and `function_lsb` are stated at
 one corner, the logic's rows simulate RTL, which no corner bears on, and power
 is bounded at tt alone (the figures in brackets are printed, not bounded).
-`core_startup` gives its worst over the corners and ramps. The IF lands above
-5 MHz because the LO keeps drifting after the short in-circuit run that
-places the tones (`doc/design_review.rst`, CR-6 of the plan's review). The
+`core_startup` gives its worst over the corners and ramps. The tones are
+placed from the LO read once the ring has settled, in the tone runs' own deck
+without a tone, so the wanted tone's IF lands within 1 % of 5 MHz
+(`chain_if`; `doc/notes/chain-if-placement.md`). The
 noise figure is an estimate from `.noise` with the LO held in one state,
 referred to the source through the measured pin divider and an ideal LO's
 third-harmonic conversion (2/pi of the static gain), which is about 2.6 dB
@@ -226,7 +230,7 @@ switching, the chain's pins carry about 0.17 of the voltage behind the balun
 (0.97 mV for 5.66 mV at tt) against 0.50 at 5 MHz, so the printed estimate
 reads about 9 dB low; the referral stands in `signoff/pending` as
 `nf_referral`. The model's estimate (section 4.3), which takes the source's
-noise through the switching quads, reads 28.3, 26.6 and 29.9 dB at tt, ss_cold
+noise through the switching quads, reads 28.3, 26.5 and 30.0 dB at tt, ss_cold
 and ff_hot. The IF chain's own noise (Gm, gate bias, TIA) makes 83 to 87 % of
 its output noise and the switches 12 to 17 %; each IF side sees 385 to 407
 ohm from the quads and pins.
@@ -301,6 +305,34 @@ the sequencer's outputs (`top`, first cut, clean-clone CI run of 0a7e639,
 schematic): trims (24,16), (20,16),
 (16,16), (16,20), decisions better, better, worse. valid and better rise
 together at the first decision. Drawn by `doc/plots.py`.
+
+### 5.3 Start-up search on transistors
+
+`make calibrate` runs the whole start-up search on transistors, outside CI:
+`cal_top` in Icarus through d_cosim drives the trim pins and the detector of
+the whole circuit (drawn cell from its extraction, the other blocks from
+their schematics) through 100 ohm, under the start-up tone at -22 dBm from
+enable, with the 10 us wait, one mismatch draw a run. The best code of each
+draw comes from blocker tone runs of the same draw at (16, 16), (17, 16) and
+(16, 17), whose phasors a plane fits, confirmed by a tone run at the code it
+predicts. The table below gives the runs of commit 09302e5; `model_trim` with
+nominal devices finds (16, 16) at both corners.
+
+| draw | readings | codes found | best code | rejection before / after / at best (dB) | LSB from best |
+|---|---|---|---|---|---|
+| tt 1 | 4 | (16, 16) | (17, 16) | 38.7 / 38.7 / 56.2 | 1 |
+| tt 2 | | not ended | | | |
+| ss_cold 1 | 4 | (16, 16) | (17, 16) | 45.1 / 45.1 / 46.4 | 1 |
+| ss_cold 2 | 16 | (20, 19) | tone runs not ended | | |
+
+Both ended draws stop 1 LSB from the best code, but tt 1 loses 17.5 dB by
+it. In both, the comparator's q stayed high through every compare, so each
+trial read not better, although the IF residual at the TIA output fell from
+4.0 to 2.3 mV at (17, 16) in the tt run. The comparator has no auto-zero or
+compare clock through the 10 us wait and the first frame before that
+decision; that this leaves it stuck is suspected and not yet shown by a run
+(`calibrate_stuck_decision` in `signoff/pending`). The draws that were still
+running when this table was written are marked so.
 
 ## 6. Blocks
 
@@ -408,6 +440,8 @@ Each bench lies under `benches/` and is registered in `signoff/harmix.toml`;
 | `gm` | deck | Gm transconductance at 5 MHz, its common-mode loop's margin, the carry step under mismatch |
 | `comp_offset` | deck | comparator offset after auto-zero, under mismatch |
 | `detect` | deck | rectifier and hold: step resolution, droop, A/B mismatch, DC-step rejection |
+| `detect_if` | deck | rectifier and comparator from an ideal IF: 67 decisions on 5 % steps at 7 and 30 mV, both orders, at 4.7 and 5.3 MHz, readings starting at 8 phases |
+| `code_step` | deck | core and TIA with the LO static: the DC step and the IF phasor's settling after a 1-LSB change and the mid-code carry, 40 draws |
 | `model_cg` | command | the LO tuned and the wanted tone run as in `chain`, then the model's conversion gain at the LO and IF that the tone run measured, and its DSB noise figure estimate |
 | `model_codes` | command | the model's code table of paths 2 and 3 at all 32 codes: step departure from one LSB, code 0 and code 31 gains |
 | `model_trim` | command | one mismatch draw a sample, 40 a corner: the model's table, the search in Icarus on it, rejection before and after trim at the fundamental and fifth harmonic, the draw's phase and gain spreads |
@@ -459,6 +493,14 @@ cut's column is its clean-clone CI run of 0a7e639 on the schematic.
 | noise | 3 corners | | under 1 wall | |
 | logic, flow | RTL in Icarus; OpenROAD on one core | | 5 wall | |
 | `signoff/core.toml` | DRC, LVS, extraction, lines, layout fault | | 5 wall | |
+
+CI of 09302e5, with `detect_if` and `code_step` added and the frame at 24
+cycles, took 404.6 CPU-min and 99 min wall (5960 s), with four `make
+calibrate` runs sharing the eight cores, so its CPU is inflated as noted
+below. Its whole-circuit benches printed `top` 23.9, 22.1 and 26.1 CPU-min
+(tt, ss_cold, ff_hot), `top_lsb` 24.5, `chain` 9.2, 9.1 and 8.9 and
+`compress` 9.2, each about twice the same bench in the idle run of ce63aba.
+It was not repeated alone, and `ci_cpu` stands in `signoff/pending`.
 
 CI of ce63aba, with the model's three benches and its planted fault added,
 took 246.3 CPU-min and 36 min wall (2176 s) in all, alone on an idle 8-core

@@ -45,3 +45,9 @@ edges, and `detect_if` runs at 0.1 ns steps.
 `detect_if` checks the decisions themselves: 67 comparisons of 5 % steps at 7
 and 30 mV, in both orders, at 4.7 and 5.3 MHz, with the readings starting at 8
 phases over a period.
+Its first full run at tt got 65 of 67: a sign edge caught by the latch as
+int rose left a runt that set the first flip-flop as its clear let go, and
+the gate closed half a period early (`doc/design_review.rst`, RV-1). The
+flip-flops' clock is now held low for about 1 ns after int rises, and
+`detect_if` read all 67 right at tt, ss_cold and ff_hot in the clean-clone CI
+run of 09302e5.
