@@ -323,15 +323,26 @@ nominal devices finds (16, 16) at both corners.
 | tt 1 | 4 | (16, 16) | (17, 16) | 38.7 / 38.7 / 56.2 | 1 |
 | tt 2 | | not ended | | | |
 | ss_cold 1 | 4 | (16, 16) | (17, 16) | 45.1 / 45.1 / 46.4 | 1 |
-| ss_cold 2 | 16 | (20, 19) | tone runs not ended | | |
+| ss_cold 2 | 16 | (20, 19) | (20, 17) | 29.8 / 36.9 / not ended | 2 (missed) |
 
-Both ended draws stop 1 LSB from the best code, but tt 1 loses 17.5 dB by
-it. In both, the comparator's q stayed high through every compare, so each
+The draws at mid code stop 1 LSB from the best code, but tt 1 loses 17.5 dB
+by it. ss_cold 2 walks the right way from 29.8 dB and ends 2 LSB from its best
+code on path 3, a miss: its decisions near the null disagree with each other.
+Path 3 read (20, 18) better than (20, 17) (IF residual 3.3 against 2.8 mV at
+the TIA output), then read (20, 19) not better than (20, 18), and four
+compares later read it better (9.2 against 3.3 mV). The held best reading
+sits through every compare, and `detect` prints a kickback of 2.2 to 6.0 mV
+on the cap not written (the clean-clone CI run of 09302e5), more than the
+held difference near the null (about 2 mV for 4.0 against 2.3 mV); that the
+kickback moves the best reading is suspected and not yet shown by a run. In both, the comparator's q stayed high through every compare, so each
 trial read not better, although the IF residual at the TIA output fell from
-4.0 to 2.3 mV at (17, 16) in the tt run. The comparator has no auto-zero or
-compare clock through the 10 us wait and the first frame before that
-decision; that this leaves it stuck is suspected and not yet shown by a run
-(`calibrate_stuck_decision` in `signoff/pending`). The draws that were still
+4.0 to 2.3 mV at (17, 16) in the tt run. The cause is not found. The
+rectifier and comparator alone at tt (nominal devices, ideal tones of 4.0
+and 2.3 mV, the same 10 us with no auto-zero or compare clock before the
+first compare) decided right, holding 823.9 against 826.0 mV, so an idle
+comparator alone does not explain it; a held difference of about 2 mV for
+that step leaves little room (`calibrate_stuck_decision` in
+`signoff/pending`). The draws that were still
 running when this table was written are marked so.
 
 ## 6. Blocks
