@@ -333,8 +333,11 @@ the TIA output), then read (20, 19) not better than (20, 18), and four
 compares later read it better (9.2 against 3.3 mV). The held best reading
 sits through every compare, and `detect` prints a kickback of 2.2 to 6.0 mV
 on the cap not written (the clean-clone CI run of 09302e5), more than the
-held difference near the null (about 2 mV for 4.0 against 2.3 mV); that the
-kickback moves the best reading is suspected and not yet shown by a run. In both, the comparator's q stayed high through every compare, so each
+held difference near the null (about 2 mV for 4.0 against 2.3 mV). In the
+rectifier and comparator alone at tt (nominal devices, a hand-run deck) a
+held best reading moved by +2.3 mV at the first compare after it was
+written and by -0.5 mV at each compare after that. That this decided the
+draw's miss is suspected and not yet shown. In both, the comparator's q stayed high through every compare, so each
 trial read not better, although the IF residual at the TIA output fell from
 4.0 to 2.3 mV at (17, 16) in the tt run. The cause is not found. The
 rectifier and comparator alone at tt (nominal devices, ideal tones of 4.0
