@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIG  := signoff/harmix.toml
 PDK_ROOT ?= /opt/pdk
 CORNER  ?= tt
-BENCHES := chain compress lo_range lo_phase top top_lsb tia_stb startup core_startup gm comp_offset code_step detect detect_if noise model_cg model_codes model_trim
+BENCHES := chain compress lo_range lo_phase top top_lsb tia_stb startup core_startup gm comp_offset code_step detect detect_if detect_start noise model_cg model_codes model_trim
 
 VENV    := build/venv
 

@@ -10,9 +10,9 @@ import numpy as np
 from harmix.bench import ROOT, emf_amplitude, figure, main, say
 from harmix.measure import MeasurementError
 from harmix import model
-from harmix.parameters import LO_SETTING, NUMBER, ONE_HOT, network, quads, ring_drives, switch_curve
+from harmix.parameters import LO_SETTING, NUMBER, ONE_HOT, chain_noise, network, quads, ring_drives, switch_curve
 from harmix.phase import spacing_errors
-from harmix.trim import search, table_text
+from harmix.trim import reading_noise, search, table_text
 
 INTERMEDIATE = 5e6
 STARTUP_DBM = -22
@@ -29,6 +29,15 @@ STARTUP_DBM = -22
 DETECT_MV = {"tt": (2.19, 0.52), "ss_cold": (2.46, 0.81), "ff_hot": (1.72, 0.13)}
 STEP_MV = 0.7
 DC_STEP_MV = 20.0
+
+# How far the held reference moves before the first compare after power-up
+# and at each compare after it (detect_start at the corner, typed in), in mV
+# at the holds; a rise makes the reference read smaller.
+MOVES_MV = {"tt": (2.95, -0.051), "ss_cold": (2.15, -0.033), "ff_hot": (5.20, -0.108)}
+
+# Each reading carries its own noise: the search runs on every DC sign with
+# these many fixed seeds, and the worst result is the row's.
+NOISE_SEEDS = 10
 
 
 def reading_scales(corner):
@@ -53,6 +62,14 @@ def comparator_offset(bench):
     return float(found.group(1)) * 1e-3
 
 
+def held_moves(corner, gain, path_one):
+    """detect_start's moves of the held reference at the corner as changes
+    of the amplitude that it stands for, in units of path 1's amplitude."""
+    if corner not in MOVES_MV:
+        raise MeasurementError(f"no detect_start figures for corner {corner!r}")
+    return tuple(-1e-3 * move / gain / path_one for move in MOVES_MV[corner])
+
+
 def model_trim(bench):
     code, vctrl = LO_SETTING[os.environ.get("SIGNOFF_PROCESS", "tt")]
     lo, drives = ring_drives(bench, code, vctrl)
@@ -70,12 +87,26 @@ def model_trim(bench):
     gain, share = reading_scales(corner)
     offset = comparator_offset(bench)
     table = model.residual_table(blocker, circuit) / first
-    title = f"draw at {corner}, seed {os.environ.get('SIGNOFF_SEED', '')}"
+
+    # a reading's noise: the model's output noise at the IF over one period
+    impedances = [model.source_impedance(blocker, path) for path in range(model.PATHS)]
+    chain = chain_noise(bench, INTERMEDIATE, impedances)
+    temperature = 273.15 + float(os.environ.get("SIGNOFF_TEMP", "27"))
+    _, parts = model.noise_figure(blocker, paths, temperature, chain)
+    density = sum(parts.values())
+    sigma = reading_noise(density, INTERMEDIATE) / path_one
+
+    sample = int(os.environ.get("SIGNOFF_SEED", "0") or 0)
+    title = f"draw at {corner}, seed {sample}"
     levels = np.array(dc) / path_one
     referred = offset / gain / path_one
-    tables = {"plain": table_text(title, table, referred),
-              "dc_plus": table_text(title, table, referred, levels, share),
-              "dc_minus": table_text(title, table, referred, levels, -share)}
+    moves = held_moves(corner, gain, path_one)
+    tables = {"plain": table_text(title, table, referred)}
+    for offset_seed, (sign, label) in enumerate(((1, "plus"), (-1, "minus"))):
+        for index in range(1, NOISE_SEEDS + 1):
+            seed = 1000 * sample + NOISE_SEEDS * offset_seed + index
+            tables[f"dc_{label}_{index}"] = table_text(title, table, referred, levels, sign * share,
+                                                       (sigma, seed), moves)
     for name, text in tables.items():
         (bench.folder / f"draw_{name}.txt").write_text(text)
     found = dict(zip(tables, search(bench.folder, *[bench.folder / f"draw_{name}.txt" for name in tables])))
@@ -84,15 +115,20 @@ def model_trim(bench):
     def rejection(conversion, codes):
         return model.rejection_db(wanted, conversion, circuit, (model.MID_CODE, *codes))
 
-    signs = ("dc_plus", "dc_minus")
-    index, _ = model.worst([rejection(blocker, found[name]) for name in signs])
-    codes = found[signs[index]]
+    noisy = [name for name in tables if name != "plain"]
+    after = [rejection(blocker, found[name]) for name in noisy]
+    index, _ = model.worst(after)
+    codes = found[noisy[index]]
     mid = (model.MID_CODE, model.MID_CODE)
-    say(f"codes found {found}, best {best}; path 1 {path_one * 1e3:.1f} mV, offset {offset * 1e3:.3f} mV")
+    say(f"codes found {found}, best {best}; path 1 {path_one * 1e3:.1f} mV, offset {offset * 1e3:.3f} mV, "
+        f"reading noise {sigma * path_one * 1e3:.3f} mV; worst {noisy[index]}")
     figure("rej_after_db", rejection(blocker, codes))
     figure("rej_before_db", rejection(blocker, mid))
     figure("rej_best_db", rejection(blocker, best))
     figure("rej_after_plain_db", rejection(blocker, found["plain"]))
+    figure("rej_after_median_db", float(np.median(after)))
+    figure("reading_noise_mv", sigma * path_one * 1e3)
+    figure("output_noise_nv", np.sqrt(density) * 1e9)
     figure("h5_rej_after_db", rejection(fifth, codes))
     figure("h5_rej_before_db", rejection(fifth, mid))
     figure("code2_found", codes[0])

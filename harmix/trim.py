@@ -19,17 +19,40 @@ class TableError(RuntimeError):
     pass
 
 
-def table_text(title, amplitude, offset, dc=None, dc_step=0.0):
+def reading_noise(density, intermediate, periods=1):
+    """Rms noise of one reading in volts of IF amplitude: the full-wave
+    rectified mean over whole IF periods carries sqrt(S / 2T) of output noise
+    of one-sided density S (V^2/Hz at the IF), and the mean of a rectified
+    sine is 2/pi of its amplitude."""
+    if not (np.isfinite(density) and density >= 0 and np.isfinite(intermediate) and intermediate > 0
+            and periods >= 1):
+        raise TableError("a reading's noise needs a density of 0 or more, an IF above 0 and whole periods")
+    return np.pi / 2 * np.sqrt(density * intermediate / (2 * periods))
+
+
+def table_text(title, amplitude, offset, dc=None, dc_step=0.0, noise=None, moves=None):
     """A draw as cal_tb.sv reads it: the residual at every (code 2, code 3)
     and the comparator offset, both in units of path 1's amplitude, and
     optionally each code's DC at the TIA output in the same units with the
-    share of a DC change, with its sign, that a reading holds."""
+    share of a DC change, with its sign, that a reading holds; a reading's
+    rms noise with the seed of its draws, (sigma, seed); and the held
+    reading's moves at the first compare and at each later one, (first,
+    later), as amplitude changes in the same units."""
     amplitude = np.asarray(amplitude, dtype=float)
     if amplitude.shape != (CODES, CODES) or not np.all(np.isfinite(amplitude)) or np.any(amplitude < 0):
         raise TableError(f"a table needs {CODES} x {CODES} finite amplitudes, none negative")
     if not np.isfinite(offset) or not np.isfinite(dc_step):
         raise TableError("the offset and the DC share must be finite")
     lines = [f"# {title}", "# c2 c3 amplitude, in units of path 1's amplitude", f"offset {offset:.6e}"]
+    if noise is not None:
+        sigma, seed = noise
+        if not (np.isfinite(sigma) and sigma >= 0) or int(seed) != seed:
+            raise TableError("a reading's noise must be finite and 0 or more, with a whole seed")
+        lines.append(f"noise {sigma:.6e} {int(seed)}")
+    if moves is not None:
+        if len(moves) != 2 or not np.all(np.isfinite(moves)):
+            raise TableError("the held reading's moves are two finite values")
+        lines.append(f"moves {moves[0]:.6e} {moves[1]:.6e}")
     if dc is not None:
         dc = np.asarray(dc, dtype=float)
         if dc.shape != (2, CODES) or not np.all(np.isfinite(dc)):

@@ -41,6 +41,10 @@ module cal_tb;
   real     dc2 [0:CODES - 1];
   real     dc3 [0:CODES - 1];
   real     dc_step;
+  real     noise;
+  int      seed;
+  real     move_first;
+  real     move_later;
   answer_t answer;
 
   function automatic real gain(input real scale, input int code);
@@ -67,6 +71,10 @@ module cal_tb;
       dc3[code] = 0.0;
     end
     dc_step = 0.0;
+    noise = 0.0;
+    seed = 1;
+    move_first = 0.0;
+    move_later = 0.0;
   endtask
 
   // Table of one draw, in plain text. Blank lines and lines that start with
@@ -78,7 +86,10 @@ module cal_tb;
   // output that each code of path 2 and of path 3 brings, one line 'dc2 C
   // VALUE' or 'dc3 C VALUE' for every code of a path, and 'dcstep VALUE', the
   // share of a DC change, with its sign, that a reading taken after the
-  // change still holds.
+  // change still holds. It may also give 'noise SIGMA SEED', the rms noise of
+  // one reading and the seed of its normal draws, and 'moves FIRST LATER',
+  // the change of the held reading on the cap not written at the first
+  // compare after reset and at each later one, in the same units.
   // Any other line, a pair or code given twice or missing, or a negative
   // amplitude refuses the table.
   task automatic read_table(input string path, output bit ok, output string why);
@@ -88,7 +99,9 @@ module cal_tb;
     bit    seen [0:CODES * CODES - 1];
     bit    seen2 [0:CODES - 1];
     bit    seen3 [0:CODES - 1];
-    bit    has_offset, has_step;
+    bit    has_offset, has_step, has_noise, has_moves;
+    real   later;
+    int    number_seed;
 
     ok = 1'b0;
     why = "";
@@ -96,6 +109,8 @@ module cal_tb;
     number = 0;
     has_offset = 1'b0;
     has_step = 1'b0;
+    has_noise = 1'b0;
+    has_moves = 1'b0;
     dc_count2 = 0;
     dc_count3 = 0;
     foreach (seen[index]) seen[index] = 1'b0;
@@ -136,6 +151,30 @@ module cal_tb;
         end
         dc_step = value;
         has_step = 1'b1;
+        continue;
+      end
+
+      if ($sscanf(line, "noise %f %d %s", value, number_seed, extra) == 2) begin
+        if (has_noise || value < 0.0 || value != value) begin
+          why = $sformatf("line %0d gives a second noise or a negative one", number);
+          $fclose(file);
+          return;
+        end
+        noise = value;
+        seed = number_seed;
+        has_noise = 1'b1;
+        continue;
+      end
+
+      if ($sscanf(line, "moves %f %f %s", value, later, extra) == 2) begin
+        if (has_moves) begin
+          why = $sformatf("line %0d gives a second moves", number);
+          $fclose(file);
+          return;
+        end
+        move_first = value;
+        move_later = later;
+        has_moves = 1'b1;
         continue;
       end
 
@@ -198,10 +237,11 @@ module cal_tb;
 
   // integrate, hold and compare: a held level falls as the amplitude rises,
   // and q is high when cap A holds the higher level. A reading after a code
-  // change also holds the share dc_step of the change in DC.
+  // change also holds the share dc_step of the change in DC, and each
+  // reading its own noise. At a compare the cap that was not written moves.
   real sum, held_a, held_b, level, dc_now, dc_last;
   int  samples;
-  bit  new_on_b;
+  bit  new_on_b, compared;
 
   always @(posedge clk) begin
     if (dump) begin
@@ -212,15 +252,22 @@ module cal_tb;
       sum += amplitude_at(trim2, trim3);
       samples++;
     end
-    if (hold_a || hold_b) begin
+    if ((hold_a || hold_b) && samples > 0) begin
       dc_now = dc2[trim2] + dc3[trim3];
-      level = sum / samples + dc_step * (dc_now - dc_last);
+      level = sum / samples + dc_step * (dc_now - dc_last) + noise * $dist_normal(seed, 0, 1000000) / 1.0e6;
       dc_last = dc_now;
       if (hold_a)
         held_a = level;
-      else
+      if (hold_b)
         held_b = level;
       new_on_b = hold_b;
+    end
+    if (cmp_clk) begin
+      if (new_on_b)
+        held_a += compared ? move_later : move_first;
+      else
+        held_b += compared ? move_later : move_first;
+      compared = 1'b1;
     end
     if (cmp_clk)
       case (answer)
@@ -300,6 +347,7 @@ module cal_tb;
     first_move = -1;
     held_a = 0.0;
     held_b = 0.0;
+    compared = 1'b0;
     dc_last = dc2[16] + dc3[16];
     rst_n = 1'b1;
 

@@ -10,7 +10,7 @@ import pytest
 
 from harmix.bench import SimulationError
 from harmix.model import CODES
-from harmix.trim import TableError, found_codes, search, table_text
+from harmix.trim import TableError, found_codes, reading_noise, search, table_text
 
 PAIR = re.compile(r"^(\d+) (\d+) (\S+)$")
 
@@ -169,3 +169,49 @@ def test_found_codes_with_two_results_fails():
     line = "draw /a/table.txt found 18 16 amplitude 0.00000, best 18 16 amplitude 0.00000\n"
     with pytest.raises(SimulationError, match="no single result"):
         found_codes(line * 2, "/a/table.txt")
+
+
+# ----------------------------------------------------------------------------
+# a reading's noise
+# ----------------------------------------------------------------------------
+
+def test_reading_noise_of_319_nv_at_5_mhz_is_0p79_mv():
+    # sqrt(S / 2T) over one 200 ns period is 0.504 mV of rectified mean, and
+    # an amplitude reads pi/2 times its rectified mean
+    assert reading_noise((319e-9) ** 2, 5e6) == pytest.approx(0.792e-3, rel=2e-3)
+
+
+def test_reading_noise_falls_with_the_root_of_the_periods():
+    assert reading_noise(1e-13, 5e6, periods=4) == pytest.approx(reading_noise(1e-13, 5e6) / 2, rel=1e-12)
+    assert reading_noise(4e-13, 5e6) == pytest.approx(2 * reading_noise(1e-13, 5e6), rel=1e-12)
+
+
+@pytest.mark.parametrize("density, intermediate, periods", [(-1e-13, 5e6, 1), (np.nan, 5e6, 1),
+                                                            (1e-13, 0.0, 1), (1e-13, 5e6, 0)])
+def test_reading_noise_of_bad_input_fails(density, intermediate, periods):
+    with pytest.raises(TableError):
+        reading_noise(density, intermediate, periods)
+
+
+def test_table_with_noise_and_moves_lists_them_once():
+    lines = table_text("draw", skewed(), 0.0, noise=(1.5e-3, 1007), moves=(-2e-3, 1e-4)).splitlines()
+    assert [line for line in lines if line.startswith("noise")] == ["noise 1.500000e-03 1007"]
+    assert [line for line in lines if line.startswith("moves")] == ["moves -2.000000e-03 1.000000e-04"]
+
+
+@pytest.mark.parametrize("noise, moves", [((-1e-3, 1), None), ((np.nan, 1), None), ((1e-3, 1.5), None),
+                                          (None, (np.inf, 0.0)), (None, (0.0,))])
+def test_table_with_bad_noise_or_moves_fails(noise, moves):
+    with pytest.raises(TableError):
+        table_text("draw", skewed(), 0.0, noise=noise, moves=moves)
+
+
+def test_search_with_a_moved_reference_stays_at_mid_code(tmp_path):
+    # the null is 2 codes up path 2; a reference that reads 1 % of path 1 smaller
+    # than it is makes every trial of round 1 read not better
+    require_icarus()
+    amplitude = residual(1 / 1.02, 1.0)
+    quiet = run_search(tmp_path / "quiet", table_text("null at 18 16", amplitude, 0.0, moves=(0.0, 0.0)))
+    moved = run_search(tmp_path / "moved", table_text("null at 18 16", amplitude, 0.0, moves=(-0.01, 0.0)))
+    assert quiet == (18, 16)
+    assert moved == (16, 16)
