@@ -28,9 +28,11 @@ MAX_STEP = 30e-12
 RELEASE = 2 * CLOCK_PERIOD
 
 # The search ends at done, which the deck stops on. A search that has not
-# ended after this many readings has failed: the model's draws end in about
-# 20, and the run costs some 3.5 CPU-min a reading.
-READINGS_LIMIT = 48
+# ended after this many compares has failed: each compare is a trial reading
+# after a reference reading, the model's draws end in 30 compares or so (50 in
+# nine of ten, about 105 at most), and the run costs some 3.5 CPU-min a
+# reading.
+READINGS_LIMIT = 120
 
 # cycles from the release of rst_n to the first frame after the wait: the
 # reset synchroniser's two stages, the cycle that leaves IDLE and seq's reset
@@ -67,8 +69,9 @@ def wait_cycles(rtl=RTL):
 
 
 def stop_bound(waiting, readings=READINGS_LIMIT):
-    """Latest time at which a search of `readings` readings can end."""
-    return RELEASE + (SYNC_CYCLES + waiting) * CLOCK_PERIOD + (readings + 1) * FRAME
+    """Latest time at which a search of `readings` compares can end: the first
+    reading, then a reference and a trial reading a compare."""
+    return RELEASE + (SYNC_CYCLES + waiting) * CLOCK_PERIOD + (2 * readings + 1) * FRAME
 
 
 def held_levels(codes):

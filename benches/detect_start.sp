@@ -18,15 +18,15 @@ rvcm   vcms vcm 10k
 
 * IF current from the core
 * Amplitudes at the TIA output (R_F times the input current), one a 600 ns
-* frame. Frame 0 is the reference at 7 mV, as at mid code; frames 1 to 4 are
-* trials 5 % above and below it. Copy u starts with the larger amplitude,
-* copy d with the smaller.
+* frame. Frames 0 and 1 read 7 mV, as at mid code; frames 2 to 5 are trials
+* 5 % above and below it. Copy u starts with the larger amplitude, copy d
+* with the smaller.
 .param f_if = 5.02e6
 * The frame's parity comes from time itself: a node holding the frame
 * number can solve a hair below an integer and fail a comparison.
 bodd   odd  0 v = floor(time/600n) - 2*floor(time/1200n)
-bamu   amu  0 v = time < 600n ? 7m : (v(odd) > 0.5 ? 7.35m : 6.65m)
-bamd   amd  0 v = time < 600n ? 7m : (v(odd) > 0.5 ? 6.65m : 7.35m)
+bamu   amu  0 v = time < 1200n ? 7m : (v(odd) > 0.5 ? 6.65m : 7.35m)
+bamd   amd  0 v = time < 1200n ? 7m : (v(odd) > 0.5 ? 7.35m : 6.65m)
 bipu   0 tinpu i = v(amu)/2/20k*sin(2*pi*f_if*time)
 binu   0 tinnu i = -v(amu)/2/20k*sin(2*pi*f_if*time)
 bipd   0 tinpd i = v(amd)/2/20k*sin(2*pi*f_if*time)
@@ -36,15 +36,23 @@ cinnu  tinnu 0 1p
 cinpd  tinpd 0 1p
 cinnd  tinnd 0 1p
 
-* sequencer edges in seq's order: int cycles 6-19, hold cycle 20, az 21,
-* clk 22, dump 23. The reference goes to A in frame 0, with no auto-zero and
-* no compare; every trial goes to B and is compared with it.
+* sequencer edges in the search's order: int cycles 6-19, hold cycle 20, az
+* 21, clk 22, dump 23. Out of reset both holds and dump are high until the
+* first edge (25 ns), so both caps start at the idle level. Frame 0 goes on
+* both caps and frame 1, a reference, on B, neither compared. Every trial
+* then goes on A and is compared with B, which is not written again.
 vint   ints 0 pulse(0 {vdd} 150n 100p 100p 349.9n 600n)
-vha    has  0 pwl(0 0 500n 0 500.1n {vdd} 525n {vdd} 525.1n 0)
-vhb    hbs  0 pulse(0 {vdd} 1100n 100p 100p 24.9n 600n)
-vaz    azs  0 pulse(0 {vdd} 1125n 100p 100p 24.9n 600n)
-vclk   clks 0 pulse(0 {vdd} 1150n 100p 100p 24.9n 600n)
-vdump  dumps 0 pulse(0 {vdd} 575n 100p 100p 24.9n 600n)
+vha    has  0 pwl(0 {vdd} 25n {vdd} 25.1n 0 500n 0 500.1n {vdd} 525n {vdd} 525.1n 0
++ 1700n 0 1700.1n {vdd} 1725n {vdd} 1725.1n 0 2300n 0 2300.1n {vdd} 2325n {vdd} 2325.1n 0
++ 2900n 0 2900.1n {vdd} 2925n {vdd} 2925.1n 0 3500n 0 3500.1n {vdd} 3525n {vdd} 3525.1n 0)
+vhb    hbs  0 pwl(0 {vdd} 25n {vdd} 25.1n 0 500n 0 500.1n {vdd} 525n {vdd} 525.1n 0
++ 1100n 0 1100.1n {vdd} 1125n {vdd} 1125.1n 0)
+vaz    azs  0 pulse(0 {vdd} 1725n 100p 100p 24.9n 600n)
+vclk   clks 0 pulse(0 {vdd} 1750n 100p 100p 24.9n 600n)
+vdump  dumps 0 pwl(0 {vdd} 25n {vdd} 25.1n 0 575n 0 575.1n {vdd} 600n {vdd} 600.1n 0
++ 1175n 0 1175.1n {vdd} 1200n {vdd} 1200.1n 0 1775n 0 1775.1n {vdd} 1800n {vdd} 1800.1n 0
++ 2375n 0 2375.1n {vdd} 2400n {vdd} 2400.1n 0 2975n 0 2975.1n {vdd} 3000n {vdd} 3000.1n 0
++ 3575n 0 3575.1n {vdd} 3600n {vdd})
 rint   ints  int    100
 rha    has   hold_a 100
 rhb    hbs   hold_b 100
@@ -75,16 +83,16 @@ cqd    qd   0 5f
 
 .control
 * from the operating point, as at power-up
-tran 0.1n 3u
+tran 0.1n 3.6u
 linearize v(hau) v(hbu) v(had) v(hbd) v(qu) v(qd) v(vddt)
 
-* Trial k is held on B at 600k + 500 ns and compared as clk falls at
+* Trial k is held on A at 600k + 500 ns and compared as clk falls at
 * 600k + 575 ns; q is high when A holds the higher level, that is when the
-* trial has the larger amplitude.
+* trial has the smaller amplitude.
 let right = 0
 let half = 0.5*v(vddt)[0]
-let k = 1
-while k < 5
+let k = 2
+while k < 6
   let odd = k - 2*floor(k/2)
   let qu_k = 0
   if v(qu)[6000*k + 5990] > half
@@ -109,11 +117,15 @@ while k < 5
 end
 echo "right_decisions = $&right"
 
-* How far A moves from just before the first write of B to the first
-* compare, and then from one compare to the next; the mean of both copies.
-let first = 1e3*((v(hau)[11740] - v(hau)[10950]) + (v(had)[11740] - v(had)[10950]))/2
-let later = 1e3*((v(hau)[29740] - v(hau)[11740]) + (v(had)[29740] - v(had)[11740]))/6
+* How far B moves from just before the first write of A with a trial to the
+* first compare, and then from one compare to the next; the mean of both
+* copies. The first reading, written to both caps from their idle level,
+* against the reference after it, for both copies.
+let first = 1e3*((v(hbu)[17740] - v(hbu)[16950]) + (v(hbd)[17740] - v(hbd)[16950]))/2
+let later = 1e3*((v(hbu)[35740] - v(hbu)[17740]) + (v(hbd)[35740] - v(hbd)[17740]))/6
+let prime = 1e3*((v(hau)[10950] - v(hbu)[16950]) + (v(had)[10950] - v(hbd)[16950]))/2
 echo "first_move_mv = $&first"
 echo "later_move_mv = $&later"
+echo "first_reading_offset_mv = $&prime"
 .endc
 .end

@@ -31,9 +31,9 @@ STEP_MV = 0.7
 DC_STEP_MV = 20.0
 
 # How far the held reference moves before the first compare after power-up
-# and at each compare after it (detect_start at the corner, typed in), in mV
-# at the holds; a rise makes the reference read smaller.
-MOVES_MV = {"tt": (2.95, -0.051), "ss_cold": (2.15, -0.033), "ff_hot": (5.20, -0.108)}
+# and at each compare after it, in mV at the holds (detect_start at the
+# corner, typed in); a rise makes the reference read smaller.
+MOVES_MV = {"tt": (0.0052, -0.0080), "ss_cold": (0.0050, 0.0008), "ff_hot": (0.0023, -0.0213)}
 
 # Each reading carries its own noise: the search runs on every DC sign with
 # these many fixed seeds, and the worst result is the row's.
@@ -102,9 +102,9 @@ def model_trim(bench):
     referred = offset / gain / path_one
     moves = held_moves(corner, gain, path_one)
     tables = {"plain": table_text(title, table, referred)}
-    for offset_seed, (sign, label) in enumerate(((1, "plus"), (-1, "minus"))):
+    for count, (sign, label) in enumerate(((1, "plus"), (-1, "minus"))):
         for index in range(1, NOISE_SEEDS + 1):
-            seed = 1000 * sample + NOISE_SEEDS * offset_seed + index
+            seed = 1000 * sample + NOISE_SEEDS * count + index
             tables[f"dc_{label}_{index}"] = table_text(title, table, referred, levels, sign * share,
                                                        (sigma, seed), moves)
     for name, text in tables.items():

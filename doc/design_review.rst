@@ -611,3 +611,59 @@ The bias-line decoupling of TR-8 came after the review and was not part of it.
      - None needed: the charge of a 10 ps runt on the commutator is far
        below a millivolt on the integrator.
      - Not measured on its own.
+
+8. Review of the start-up search's readings
+===========================================
+
+The first row is the fault that the change below mends. The change (caps held
+at the idle level in reset, the best code read again before every trial,
+two-of-three votes) was then reviewed by a reader who had no part in it, with
+the logic in Icarus, the OpenROAD flow and hand-run decks of the TIA,
+rectifier and comparator in the new order at tt, ss_cold and ff_hot with
+nominal devices. ``top``, ``top_lsb``, ``make calibrate``, mismatch and the
+crossings were not part of it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 6 30 30 28
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - RD-1
+     - high
+     - B's first write moved the held reference 3.0 and 5.2 mV (tt, ff_hot);
+       one noisy reference served a round. ``model_trim``: 25.6 dB.
+     - Caps idle in reset, first reading on both; best re-read before every
+       trial; two-of-three votes.
+     - ``detect_start``; ``model_trim``; ``logic``.
+   * - RS-1
+     - medium
+     - ``make calibrate`` cut a search after 49 frames, while the new search
+       takes about 60 readings in the model and up to about 210; its time
+       limit of 480 minutes covered about 110 readings.
+     - The bound counts compares, each a reference and a trial reading, up
+       to 120 (241 readings), and the limit is 900 minutes.
+     - ``benches/calibrate.py`` (``stop_bound``); not run since.
+   * - RS-2
+     - medium
+     - A comparator stuck high or low takes the search to (0, 0) after 1857
+       readings, 19 to 22 dB worse than mid code on the testbench's draws;
+       the search as it stood ended near mid code.
+     - None taken: a rule that needs a yes from each cap rejects a better
+       trial on one wrong vote, and that kind of rule left draws at mid code
+       in the model (``doc/notes/search-first-decisions.md``). A stuck
+       comparator is a failed part.
+     - The ``logic`` bench's stuck cases (done raised, no wrapped code).
+   * - RS-3
+     - low
+     - The first reading, written to both caps from the idle level, held
+       0.49, 0.61 and 0.0 mV above later 7 mV readings at tt, ss_cold and
+       ff_hot, cutting the first vote's margin on a better trial from 1.09 to
+       0.64 mV at tt.
+     - The first trial also follows a reference reading of its own (one
+       reading more a search).
+     - ``detect_start`` (``first_reading_offset_mv``, and its trials follow
+       a single-cap reference); the ``logic`` bench's reading counts.

@@ -9,6 +9,7 @@ module cal (
   input  logic       frame_end,
   input  logic       new_better,
   output logic       seq_rst_n,
+  output logic       reference,
   output logic [4:0] trim2,
   output logic [4:0] trim3,
   output logic       done
@@ -18,6 +19,7 @@ module cal (
   localparam logic [2:0] LAST_ROUND  = 3'd7;
   localparam logic [4:0] MID_CODE    = 5'd16;
   localparam logic [4:0] TOP_CODE    = 5'd31;
+  localparam logic [1:0] MAJORITY    = 2'd2;   // of three votes
 
   typedef enum logic [1:0] {IDLE, REFERENCE, SEARCH, FINISHED} state_t;
   typedef enum logic [1:0] {FIRST_UP, UP, DOWN} trial_t;
@@ -34,6 +36,9 @@ module cal (
   logic [4:0] trial;
   logic [2:0] round;
   logic       changed;
+  logic       rereading;
+  logic [1:0] ayes;
+  logic [1:0] noes;
 
   // next state
   state_t     next_state;
@@ -44,6 +49,9 @@ module cal (
   logic [4:0] next_trial;
   logic [2:0] next_round;
   logic       next_changed;
+  logic       next_rereading;
+  logic [1:0] next_ayes;
+  logic [1:0] next_noes;
 
   logic waited;
   assign waited = (wait_count == WAIT_CYCLES);
@@ -66,6 +74,7 @@ module cal (
     logic [4:0] best;
     logic       path_over;
     logic       any_change;
+    logic [1:0] votes;
 
     next_state    = state;
     next_kind     = kind;
@@ -75,27 +84,48 @@ module cal (
     next_trial    = trial;
     next_round    = round;
     next_changed  = changed;
+    next_rereading = rereading;
+    next_ayes      = ayes;
+    next_noes      = noes;
 
     best       = on_path3 ? best3 : best2;
     path_over  = 1'b0;
     any_change = changed;
+    votes      = new_better ? ayes + 2'd1 : noes + 2'd1;
 
     case (state)
       IDLE:
         if (waited && requested)
           next_state = REFERENCE;
 
-      // the first frame reads the mid codes, which seq then holds as the best
+      // The first frame reads the mid codes onto both caps. It starts from
+      // the caps' idle level and holds a few tenths of a mV off, so the first
+      // trial too follows a reference reading of its own.
       REFERENCE:
         if (frame_end) begin
-          next_state    = SEARCH;
-          next_on_path3 = 1'b0;
+          next_state     = SEARCH;
+          next_rereading = 1'b1;
+          next_on_path3  = 1'b0;
           next_trial    = first_trial(best2);
           next_kind     = first_kind(best2);
         end
 
+      // Every trial reading follows a reference reading of the best code, and
+      // a trial is decided by two agreeing votes of up to three such pairs:
+      // one reading's noise is a sizeable part of a 1-LSB step.
       SEARCH:
-        if (frame_end) begin
+        if (frame_end && rereading) begin
+          next_rereading = 1'b0;
+        end else if (frame_end && votes != MAJORITY) begin
+          next_rereading = 1'b1;
+          if (new_better)
+            next_ayes = votes;
+          else
+            next_noes = votes;
+        end else if (frame_end) begin
+          next_rereading = 1'b1;
+          next_ayes      = 2'd0;
+          next_noes      = 2'd0;
           if (new_better) begin
             best       = trial;
             any_change = 1'b1;
@@ -159,6 +189,10 @@ module cal (
       trial      <= MID_CODE;
       round      <= 3'd0;
       changed    <= 1'b0;
+      rereading  <= 1'b0;
+      ayes       <= 2'd0;
+      noes       <= 2'd0;
+      reference  <= 1'b1;
       seq_rst_n  <= 1'b0;
       trim2      <= MID_CODE;
       trim3      <= MID_CODE;
@@ -171,14 +205,18 @@ module cal (
       start_sync <= {start_sync[0], start};
       requested  <= requested | start_sync[1];
 
-      state    <= next_state;
-      kind     <= next_kind;
-      on_path3 <= next_on_path3;
-      best2    <= next_best2;
-      best3    <= next_best3;
-      trial    <= next_trial;
-      round    <= next_round;
-      changed  <= next_changed;
+      state     <= next_state;
+      kind      <= next_kind;
+      on_path3  <= next_on_path3;
+      best2     <= next_best2;
+      best3     <= next_best3;
+      trial     <= next_trial;
+      round     <= next_round;
+      changed   <= next_changed;
+      rereading <= next_rereading;
+      ayes      <= next_ayes;
+      noes      <= next_noes;
+      reference <= (next_state != SEARCH) || next_rereading;
 
       // seq runs only for the search. Its first reading, which it holds as
       // the best, must be taken with the start-up tone present.
@@ -186,8 +224,8 @@ module cal (
       done      <= (next_state == FINISHED);
 
       // codes change on the frame's last edge, as seq registers its decision
-      trim2 <= (next_state == SEARCH && !next_on_path3) ? next_trial : next_best2;
-      trim3 <= (next_state == SEARCH &&  next_on_path3) ? next_trial : next_best3;
+      trim2 <= (next_state == SEARCH && !next_rereading && !next_on_path3) ? next_trial : next_best2;
+      trim3 <= (next_state == SEARCH && !next_rereading &&  next_on_path3) ? next_trial : next_best3;
     end
   end
 

@@ -9,15 +9,15 @@ module cal_tb;
   localparam real PERIOD      = 25.0;
   localparam int  WAIT_CYCLES = 400;
   localparam int  CODES       = 32;
-  localparam int  MAX_CYCLES  = 12000;
-  localparam int  MAX_READS   = 1024;
+  localparam int  MAX_CYCLES  = 60000;
+  localparam int  MAX_READS   = 4096;
 
   // a draw passes within one LSB of the best code on each path, or within
   // this amplitude of the best, in units of path 1's amplitude
   localparam real MARGIN = 0.005;
 
   // comparator answers
-  typedef enum int {MODEL, STUCK_LOW, STUCK_HIGH, NEW_BETTER} answer_t;
+  typedef enum int {MODEL, STUCK_LOW, STUCK_HIGH, NEW_BETTER, FIRST_VOTE_WRONG} answer_t;
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b1;
@@ -275,6 +275,8 @@ module cal_tb;
         STUCK_LOW:  q <= 1'b0;
         STUCK_HIGH: q <= 1'b1;
         NEW_BETTER: q <= !new_on_b;
+        FIRST_VOTE_WRONG:
+          q <= ((held_b - held_a + offset) > 0.0) ^ (dut.search.ayes + dut.search.noes == 0);
       endcase
   end
 
@@ -288,6 +290,10 @@ module cal_tb;
   int         reads;
   int         codes2 [0:MAX_READS - 1];
   int         codes3 [0:MAX_READS - 1];
+  bit         refs [0:MAX_READS - 1];
+  int         trials;
+  int         trial2 [0:MAX_READS - 1];
+  int         trial3 [0:MAX_READS - 1];
   logic [9:0] last_codes;
   logic       last_done, last_rst_n;
 
@@ -317,12 +323,30 @@ module cal_tb;
       if (last_rst_n && {trim2, trim3} != last_codes && !dut.sequencer.step)
         fail($sformatf("codes changed at cycle %0d, not with step", cycle));
 
+      if (!dut.seq_rst_n && !(hold_a && hold_b && dump && !az && !cmp_clk && !integrate))
+        fail($sformatf("detector not idle with both holds on in the sequencer's reset, cycle %0d", cycle));
+
       if (last_rst_n && last_done && (!done || {trim2, trim3} != last_codes))
         fail($sformatf("done fell or codes moved after done, cycle %0d", cycle));
 
-      if ((hold_a || hold_b) && reads < MAX_READS) begin
+      // A reading is a hold pulse; in reset both holds stay high with dump.
+      // Every trial must follow a reference reading of the best codes, and
+      // the votes on one trial count as one trial.
+      if ((hold_a || hold_b) && !dump && reads < MAX_READS) begin
         codes2[reads] = trim2;
         codes3[reads] = trim3;
+        refs[reads]   = dut.reference;
+        if (dut.reference && {trim2, trim3} != {dut.search.best2, dut.search.best3})
+          fail($sformatf("reference reading %0d at codes %0d %0d, best %0d %0d", reads, trim2, trim3,
+                         dut.search.best2, dut.search.best3));
+        if (!dut.reference && (reads == 0 || !refs[reads - 1]))
+          fail($sformatf("trial reading %0d at codes %0d %0d follows no reference reading", reads, trim2, trim3));
+        if (!dut.reference && (trials == 0 || trial2[trials - 1] != trim2 || trial3[trials - 1] != trim3 ||
+                               dut.search.ayes + dut.search.noes == 0)) begin
+          trial2[trials] = trim2;
+          trial3[trials] = trim3;
+          trials++;
+        end
         reads++;
       end
     end
@@ -344,6 +368,7 @@ module cal_tb;
     start = 1'b0;
     repeat (3) @(negedge clk);
     reads = 0;
+    trials = 0;
     first_move = -1;
     held_a = 0.0;
     held_b = 0.0;
@@ -373,11 +398,23 @@ module cal_tb;
       fail($sformatf("%0d readings, expected %0d", reads, count));
   endtask
 
+  task automatic expect_trials(input int count);
+    if (trials != count)
+      fail($sformatf("%0d trials, expected %0d", trials, count));
+  endtask
+
   task automatic expect_reading(input int index, input int c2, input int c3);
     if (index >= reads)
       fail($sformatf("reading %0d never taken, expected at codes %0d %0d", index, c2, c3));
     else if (codes2[index] != c2 || codes3[index] != c3)
       fail($sformatf("reading %0d at codes %0d %0d, expected %0d %0d", index, codes2[index], codes3[index], c2, c3));
+  endtask
+
+  task automatic expect_trial(input int index, input int c2, input int c3);
+    if (index >= trials)
+      fail($sformatf("trial %0d never read, expected at codes %0d %0d", index, c2, c3));
+    else if (trial2[index] != c2 || trial3[index] != c3)
+      fail($sformatf("trial %0d at codes %0d %0d, expected %0d %0d", index, trial2[index], trial3[index], c2, c3));
   endtask
 
   // A trial steps one code and a return to the best code after a rejected
@@ -408,16 +445,34 @@ module cal_tb;
     expect_done(MAX_CYCLES);
     expect_wait();
     expect_reading(0, 16, 16);
-    expect_reading(1, 17, 16);
-    expect_reading(2, 18, 16);
-    expect_reading(3, 19, 16);
-    expect_reading(4, 18, 17);
-    expect_reading(5, 18, 15);
-    expect_reading(6, 19, 16);
-    expect_reading(7, 17, 16);
-    expect_reading(8, 18, 17);
-    expect_reading(9, 18, 15);
-    expect_reads(10);
+    expect_trial(0, 17, 16);
+    expect_trial(1, 18, 16);
+    expect_trial(2, 19, 16);
+    expect_trial(3, 18, 17);
+    expect_trial(4, 18, 15);
+    expect_trial(5, 19, 16);
+    expect_trial(6, 17, 16);
+    expect_trial(7, 18, 17);
+    expect_trial(8, 18, 15);
+    expect_trials(9);
+    // the first reading, then two agreeing votes a trial, each a reference
+    // and a trial reading
+    expect_reads(37);
+    expect_codes(18, 16);
+  endtask
+
+  task automatic outvoted();
+    // the first vote on every trial is wrong and the other two right, so each
+    // trial takes three votes and the search still ends at the null
+    answer = FIRST_VOTE_WRONG;
+    fill_model(1.0 / 1.02, 120.0, 1.0, -120.0);
+    run("first vote wrong", 0, MAX_CYCLES);
+    expect_done(MAX_CYCLES);
+    expect_trial(0, 17, 16);
+    expect_trial(1, 18, 16);
+    expect_trial(2, 19, 16);
+    expect_trials(9);
+    expect_reads(55);
     expect_codes(18, 16);
   endtask
 
@@ -429,7 +484,8 @@ module cal_tb;
     expect_wait();
     if (first_move < 0)
       fail("the search never began");
-    expect_reads(5);
+    expect_trials(4);
+    expect_reads(17);
     expect_codes(16, 16);
   endtask
 
@@ -478,7 +534,8 @@ module cal_tb;
     run("every trial better", 0, MAX_CYCLES);
     expect_done(MAX_CYCLES);
     expect_no_wrap();
-    expect_reads(465);
+    expect_trials(464);
+    expect_reads(1857);
     expect_codes(0, 0);
   endtask
 
@@ -568,6 +625,7 @@ module cal_tb;
     // +only_draws runs the search on the listed draws alone
     if (!$test$plusargs("only_draws")) begin
       rejected_step();
+      outvoted();
       early_start();
       late_start();
       null_at_edges();

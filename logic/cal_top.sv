@@ -32,7 +32,7 @@ module cal_top (
   assign reset_n = reset_sync[1];
 
   // search
-  logic seq_rst_n, frame_end, new_better;
+  logic seq_rst_n, frame_end, new_better, reference;
 
   cal search (
     .clk       (clk),
@@ -41,6 +41,7 @@ module cal_top (
     .frame_end (frame_end),
     .new_better(new_better),
     .seq_rst_n (seq_rst_n),
+    .reference (reference),
     .trim2     (trim2),
     .trim3     (trim3),
     .done      (done)
@@ -51,6 +52,7 @@ module cal_top (
     .clk       (clk),
     .rst_n     (seq_rst_n),
     .q         (q),
+    .reference (reference),
     .step      (),
     .integrate (integrate),
     .hold_a    (hold_a),

@@ -6,6 +6,7 @@ module seq (
   input  logic clk,
   input  logic rst_n,
   input  logic q,
+  input  logic reference,
   output logic step,
   output logic integrate,
   output logic hold_a,
@@ -34,6 +35,12 @@ module seq (
   logic       first;
   logic       best_b;
 
+  // A reference reading is held as the best with no compare. The first one
+  // after reset always is, and the search asks for one before every trial,
+  // so that each trial is compared with a reading of its own.
+  logic refer;
+  assign refer = first | reference;
+
   // the new reading always goes on the cap that does not hold the best one
   logic new_b;
   assign new_b = ~best_b;
@@ -51,14 +58,16 @@ module seq (
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      // dump holds the integrator empty in reset, so the first reading starts from zero
+      // In reset dump holds the integrator empty and both caps follow its idle
+      // level. A cap left at its power-up level moves the other one through
+      // the comparator's input stage by several mV when it is first written.
       cycle     <= 5'd0;
       first     <= 1'b1;
       best_b    <= 1'b1;
       step      <= 1'b0;
       integrate <= 1'b0;
-      hold_a    <= 1'b0;
-      hold_b    <= 1'b0;
+      hold_a    <= 1'b1;
+      hold_b    <= 1'b1;
       az        <= 1'b0;
       cmp_clk   <= 1'b0;
       dump      <= 1'b1;
@@ -68,18 +77,17 @@ module seq (
       cycle     <= next_cycle;
       step      <= (next_cycle == 5'd0);
       integrate <= (next_cycle > SETTLE_LAST) && (next_cycle <= INT_LAST);
-      hold_a    <= (next_cycle == HOLD) && !new_b;
-      hold_b    <= (next_cycle == HOLD) && new_b;
-      // The first reading has nothing to be compared with, and the other cap
-      // still sits at its power-up level: a comparison there would kick the
-      // held reading by several mV.
-      az        <= (next_cycle == AUTO_ZERO) && !first;
-      cmp_clk   <= (next_cycle == COMPARE) && !first;
+      // the first reading goes on both caps, so the first trial steps B by a
+      // few mV only
+      hold_a    <= (next_cycle == HOLD) && (first || !new_b);
+      hold_b    <= (next_cycle == HOLD) && (first || new_b);
+      az        <= (next_cycle == AUTO_ZERO) && !refer;
+      cmp_clk   <= (next_cycle == COMPARE) && !refer;
       dump      <= (next_cycle == DUMP);
 
       // decision at the end of the dump cycle
       if (cycle == DUMP) begin
-        if (first) begin
+        if (refer) begin
           first  <= 1'b0;
           best_b <= new_b;
           valid  <= 1'b0;

@@ -18,6 +18,8 @@ module seq_cosim (
   assign {clk, rst_n, q} = inputs;
   assign outputs = {step, integrate, hold_a, hold_b, az, cmp_clk, dump, better, valid};
 
-  seq sequencer (.*);
+  // the whole-circuit benches step the codes themselves and ask for no
+  // reference reading after the first
+  seq sequencer (.reference(1'b0), .*);
 
 endmodule

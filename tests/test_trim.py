@@ -118,14 +118,14 @@ def test_search_ends_at_the_null(tmp_path):
     assert run_search(tmp_path / "plain", table_text("null at 18 16", amplitude, 0.0)) == (18, 16)
 
 
-@pytest.mark.parametrize("share, codes", [(10.0, (15, 15)), (-10.0, (19, 16))])
+@pytest.mark.parametrize("share, codes", [(10.0, (0, 0)), (-10.0, (31, 31))])
 def test_search_follows_the_sign_of_a_dc_step(tmp_path, share, codes):
     # DC rises by one unit a code on both paths and the null is at (18, 16).
-    # A reading carries share times the DC change since the reading before.
-    # With +10 each path's first step up reads worse and its first step down
-    # better, and later steps compare amplitudes alone, so both paths stop one
-    # code down. With -10 path 2 climbs to 18 in round 1 and, biased again by
-    # the return of path 3, to 19 in round 2; path 3 stays at 16.
+    # A reading carries share times the DC change since the reading before,
+    # and a trial follows a reference reading of the best code, so after a
+    # step down the reference carries +share and the trial -share. With +10
+    # every step down then reads better and both paths walk to code 0; with
+    # -10 every step up reads better and both walk to 31.
     require_icarus()
     amplitude = residual(1 / 1.02, 1.0)
     rising = np.arange(CODES) * 1.0
@@ -206,12 +206,40 @@ def test_table_with_bad_noise_or_moves_fails(noise, moves):
         table_text("draw", skewed(), 0.0, noise=noise, moves=moves)
 
 
-def test_search_with_a_moved_reference_stays_at_mid_code(tmp_path):
-    # the null is 2 codes up path 2; a reference that reads 1 % of path 1 smaller
-    # than it is makes every trial of round 1 read not better
+def test_search_with_a_moved_first_reference_ends_at_the_null(tmp_path):
+    # the null is 2 codes up path 2; a reference that reads 1 % of path 1
+    # smaller at the first compare costs the first trial one vote, and the
+    # votes after it, each on a reference of its own, take the search on
     require_icarus()
     amplitude = residual(1 / 1.02, 1.0)
     quiet = run_search(tmp_path / "quiet", table_text("null at 18 16", amplitude, 0.0, moves=(0.0, 0.0)))
     moved = run_search(tmp_path / "moved", table_text("null at 18 16", amplitude, 0.0, moves=(-0.01, 0.0)))
     assert quiet == (18, 16)
+    assert moved == (18, 16)
+
+
+def test_search_with_a_reference_that_moves_at_every_compare_stays_at_mid_code(tmp_path):
+    # a held reading that reads 1 % of path 1 smaller at every compare makes
+    # every vote not better
+    require_icarus()
+    amplitude = residual(1 / 1.02, 1.0)
+    moved = run_search(tmp_path / "moved", table_text("null at 18 16", amplitude, 0.0, moves=(-0.01, -0.01)))
     assert moved == (16, 16)
+
+
+def test_noisy_search_repeats_with_its_seed(tmp_path):
+    require_icarus()
+    amplitude = residual(1 / 1.02, 1.0)
+    text = table_text("null at 18 16", amplitude, 0.0, noise=(0.004, 17))
+    first = run_search(tmp_path / "first", text)
+    again = run_search(tmp_path / "again", text)
+    assert first == again
+
+
+def test_loud_noise_moves_the_search_off_the_null(tmp_path):
+    # 5 % of path 1 a reading, far more than a 1-LSB step of about 1 %
+    require_icarus()
+    amplitude = residual(1 / 1.02, 1.0)
+    found = [run_search(tmp_path / f"seed_{seed}", table_text("null at 18 16", amplitude, 0.0, noise=(0.05, seed)))
+             for seed in range(1, 6)]
+    assert any(codes != (18, 16) for codes in found)

@@ -114,7 +114,8 @@ chain at the crossing corners of `crossings/crossings.toml`, outside CI.
 `make calibrate` runs the whole start-up search on transistors, outside CI:
 the trim logic in d_cosim drives the trims and the detector of the whole
 circuit under the start-up tone, two mismatch draws at tt and two at
-ss_cold, each a run of about 2.5 to 4 CPU-hours, and writes
+ss_cold, each a run of about 4 to 8 CPU-hours (a search of 60 to 100
+readings at about 3.5 CPU-min a reading, after the 10 us wait), and writes
 `build/calibrate/table.md` with the codes found, the best code from tone
 runs of the same draw and the rejection before and after.
 

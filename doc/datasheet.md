@@ -78,17 +78,17 @@ whole periods.
 
 The sequencer runs at 40 MHz. One reading takes 24 cycles (600 ns), in the order
 below. A new reading always goes to the hold cap that does not hold the best
-reading so far, so every reading is compared with the best one before it. The
-rectifier's held level falls as the IF amplitude rises, so the new reading is the
-better one when it is the higher.
+reading so far, and is compared with the best one before it. The rectifier's
+held level falls as the IF amplitude rises, so the new reading is the better
+one when it is the higher.
 
 | cycles | signal high | action |
 |---|---|---|
 | 0 to 5 | none | settling after a trim change (150 ns) |
 | 6 to 19 | int | gate armed; the rectified IF is integrated over one IF period |
-| 20 | hold_a or hold_b | integrator sampled onto the cap not holding the best reading |
-| 21 | az | comparator preamp stores its offset |
-| 22 | cmp_clk | StrongARM decision, held in its SR latch |
+| 20 | hold_a or hold_b | integrator sampled onto the cap not holding the best reading (both caps in the first reading) |
+| 21 | az | comparator preamp stores its offset (not in a reference reading) |
+| 22 | cmp_clk | StrongARM decision, held in its SR latch (not in a reference reading) |
 | 23 | dump | integrator reset; the decision is registered at the end of the cycle |
 
 The integration window is taken from the IF itself, because the IF moves one
@@ -97,9 +97,17 @@ at the first sign change of the IF and closes it one IF period later, at the
 next sign change of the same polarity. The 14 cycles of int hold half a
 period of wait and a whole period down to an IF of 4.7 MHz.
 
-The integrator is held dumped while the sequencer is in reset, so the first
-reading starts from zero; the first reading is not compared. The start-up tone is
-a CW tone at f_LO + 5 MHz, -22 dBm at the port.
+While the sequencer is in reset, dump and both holds are high, so the
+integrator is empty and both caps follow its idle level. The first reading
+goes on both caps and is not compared. A cap left at its power-up level would
+move the other one by up to 5 mV through the comparator's input stage when it
+is first written (`doc/notes/search-first-decisions.md`).
+
+A reading taken while the sequencer's `reference` input is high is a
+reference: it is held as the best with no auto-zero and no compare. The trim
+search asks for one before every trial, so each trial is compared with a
+reading of the best code taken just before it (section 6.2). The start-up
+tone is a CW tone at f_LO + 5 MHz, -22 dBm at the port.
 
 ### 4.3 Phasor model
 
@@ -151,13 +159,19 @@ wanted tone and its image is the reference.
 |sum of the path phasors| at the blocker, f_LO + 5 MHz, at every code pair,
 in units of path 1's amplitude, with the draw's comparator offset and each
 code's DC at the TIA output. `cal_top` runs in Icarus on the table
-(`logic/cal_tb.sv` with `+only_draws`), and each reading is the table's
-amplitude plus the share of the DC change since the reading before. The
-comparator offset and the DC share are referred to the IF through `detect`'s
-figures at the corner, typed in from the clean-clone CI run of 47ed983 (see
-`model_trim_detector` in section 8). The DC step's sign follows the IF's phase
-at the window, so the search runs once with each sign, and the worse result
-is the row. The rejection at the codes found is `rej_after_db`.
+(`logic/cal_tb.sv` with `+only_draws`). Each reading is the table's amplitude,
+plus the share of the DC change since the reading before, plus a normal draw
+of one reading's noise. At each compare the held reading moves by what
+`detect_start` measures at the corner (at the first compare after reset and
+at each later one). The noise is the model's output noise at the TIA output
+at the IF (the switches and pins through the sideband system, the IF chain
+from `.noise`) through one IF period's full-wave integration,
+(pi/2) sqrt(S/2T) of IF amplitude. The comparator offset, the DC share and
+the moves are referred to the IF through `detect`'s figures at the corner,
+typed in (see `model_trim_detector` in section 8). The DC step's sign follows
+the IF's phase at the window, so the search runs with each sign and ten fixed
+noise seeds each, and the worst of the twenty results is the row. The
+rejection at the codes found is `rej_after_db`.
 
 ## 5. Performance
 
@@ -325,28 +339,27 @@ nominal devices finds (16, 16) at both corners.
 | ss_cold 1 | 4 | (16, 16) | (17, 16) | 45.1 / 45.1 / 46.4 | 1 |
 | ss_cold 2 | 16 | (20, 19) | (20, 17) | 29.8 / 36.9 / not ended | 2 (missed) |
 
-The draws at mid code stop 1 LSB from the best code, but tt 1 loses 17.5 dB
-by it. ss_cold 2 walks the right way from 29.8 dB and ends 2 LSB from its best
-code on path 3, a miss: its decisions near the null disagree with each other.
-Path 3 read (20, 18) better than (20, 17) (IF residual 3.3 against 2.8 mV at
-the TIA output), then read (20, 19) not better than (20, 18), and four
-compares later read it better (9.2 against 3.3 mV). The held best reading
-sits through every compare, and `detect` prints a kickback of 2.2 to 6.0 mV
-on the cap not written (the clean-clone CI run of 09302e5), more than the
-held difference near the null (about 2 mV for 4.0 against 2.3 mV). In the
-rectifier and comparator alone at tt (nominal devices, a hand-run deck) a
-held best reading moved by +2.3 mV at the first compare after it was
-written and by -0.5 mV at each compare after that. That this decided the
-draw's miss is suspected and not yet shown. In both, the comparator's q stayed high through every compare, so each
-trial read not better, although the IF residual at the TIA output fell from
-4.0 to 2.3 mV at (17, 16) in the tt run. The cause is not found. The
-rectifier and comparator alone at tt (nominal devices, ideal tones of 4.0
-and 2.3 mV, the same 10 us with no auto-zero or compare clock before the
-first compare) decided right, holding 823.9 against 826.0 mV, so an idle
-comparator alone does not explain it; a held difference of about 2 mV for
-that step leaves little room (`calibrate_stuck_decision` in
-`signoff/pending`). The draws that were still
-running when this table was written are marked so.
+These runs used the search as it stood at 09302e5, before the fix below,
+and have not been repeated with the present logic. The draws at mid code
+stopped 1 LSB from the best code, but tt 1 lost 17.5 dB by it. In both, the
+comparator's q stayed high through every compare, so each trial read not
+better, although the IF residual at the TIA output fell from 4.0 to 2.3 mV at
+(17, 16) in the tt run. ss_cold 2 walked the right way from 29.8 dB and ended
+2 LSB from its best code on path 3, a miss, with decisions near the null that
+disagreed with each other (path 3 read (20, 19) not better than (20, 18), and
+four compares later better, with residuals of 9.2 against 3.3 mV).
+
+`detect_start` (section 7) found the cause of the stuck draws. The first trial's
+write of cap B from its power-up level moved the held reference on A by 3.0 mV
+at tt and 5.2 mV at ff_hot, more than a 5 % step at 7 mV moves a reading, and
+every trial of the first round was compared with that one reading, whose own
+noise (0.65 to 0.79 mV rms of IF amplitude) was common to all of them. The
+sequencer now holds both caps at the idle level in reset and writes the first
+reading to both, and the search reads the best code again before every trial
+and decides each trial by votes (section 6.2,
+`doc/notes/search-first-decisions.md`). Whether that also mends ss_cold 2's
+disagreeing decisions is not known until the draws are run again
+(`calibrate_stuck_decision` and `calibrate_near_null` in `signoff/pending`).
 
 ## 6. Blocks
 
@@ -360,8 +373,8 @@ running when this table was written are marked so.
 | rectifier | `circuits/rect.spice` | 0.6 pF and 67 kohm coupling (4 MHz corner), weak-inversion pair with commutator and mirror, a gate of one IF period from the limited sign (latch, XOR and two flip-flops), integrator with dump, follower and two hold caps A and B with half-size dummies | bias 5 uA in |
 | comparator | `circuits/comp.spice` | pfet preamp with its offset stored on az, input selector with a charge-returning mirror copy, second stage, StrongARM and SR latch | bias 5 uA in |
 | bias | `circuits/bias.spice` | beta multiplier of a standard and a low-Vt nfet of equal size, low-Vt pfet mirror, kick start-up, four 5 uA outputs with L 2 um | four 5 uA outputs |
-| sequencer | `logic/seq.sv` | 40 MHz, 24 cycles a reading, best-cap bookkeeping; run in ngspice through d_cosim and the kit's buffer cells | digital |
-| trim search | `logic/cal.sv`, `logic/cal_top.sv` | coordinate descent on trims 2 and 3 from mid code, driving the sequencer; routed on sky130hd (section 6.2) | digital |
+| sequencer | `logic/seq.sv` | 40 MHz, 24 cycles a reading, best-cap bookkeeping, reference readings held with no compare, both holds high in reset and in the first reading; run in ngspice through d_cosim and the kit's buffer cells | digital |
+| trim search | `logic/cal.sv`, `logic/cal_top.sv` | coordinate descent on trims 2 and 3 from mid code, driving the sequencer; a reference reading of the best code before every trial reading, two agreeing votes of up to three a trial; routed on sky130hd (section 6.2) | digital |
 
 The reasons for each size stand in comments beside the devices; the design
 failures met while sizing them are in `doc/notes/`.
@@ -413,14 +426,25 @@ below.
 The search waits 400 cycles (10 us) after reset release, then for start, and
 only then releases the sequencer, so that its first reading, which it holds
 as the best, is taken with the tone present. The first reading is of the mid
-codes. Path 2 then steps up by one code while each reading is better; if its
+codes. Path 2 then steps up by one code while each trial is better; if its
 first step up is not better, the path returns to its best code and steps
 down while better. A trial that is not better always returns to the best
-code, whose reading stays held. Path 3 follows in the same way, and a round
-of both paths repeats until a round changes nothing or eight rounds have
-passed, when done rises. A step that would leave 0 to 31 is not tried. New
-codes are applied on the last edge of a reading, with the sequencer's
-decision, so every trial settles six cycles.
+code. Path 3 follows in the same way, and a round of both paths repeats until
+a round changes nothing or eight rounds have passed, when done rises. A step
+that would leave 0 to 31 is not tried. New codes are applied on the last edge
+of a reading, with the sequencer's decision, so every reading settles six
+cycles.
+
+One reading's noise, 0.65 to 0.79 mV rms of IF amplitude (model), is a
+sizeable part of the 1.7 to 4.2 mV by which a 1-LSB step moves the residual.
+Each trial is therefore decided by votes. A vote is a reference reading of the
+best code followed by a reading of the trial, compared with it. Two agreeing
+votes of at most three decide, so a trial takes four to six readings. The
+first trial too follows a reference reading, because the first reading
+starts both caps from their idle level and holds 0.59, 0.92 and 0.08 mV above
+the reference reading of the same 7 mV after it at tt, ss_cold and ff_hot
+(`detect_start`, `first_reading_offset_mv`). The model's searches take about
+60 readings (100 in nine of ten).
 
 The stock OpenROAD flow (`flow/run.sh`, sky130hd, 40 MHz, the slow
 ss_n40C_1v60 and fast ff_n40C_1v95 Liberty corners, 5 % derate) routes it as
@@ -454,12 +478,13 @@ Each bench lies under `benches/` and is registered in `signoff/harmix.toml`;
 | `gm` | deck | Gm transconductance at 5 MHz, its common-mode loop's margin, the carry step under mismatch |
 | `comp_offset` | deck | comparator offset after auto-zero, under mismatch |
 | `detect` | deck | rectifier and hold: step resolution, droop, A/B mismatch, DC-step rejection |
-| `detect_if` | deck | rectifier and comparator from an ideal IF: 67 decisions on 5 % steps at 7 and 30 mV, both orders, at 4.7 and 5.3 MHz, readings starting at 8 phases |
+| `detect_if` | deck | rectifier and comparator from an ideal IF: 67 decisions on 5 % steps at 7 and 30 mV, both orders, at 4.7 and 5.3 MHz, readings starting at 8 phases, counted from the second compare |
+| `detect_start` | deck | TIA, rectifier and comparator in two copies from the operating point in seq's order: the idle level in reset, the reference at 7 mV on both caps, then four 5 % trials on B compared with A, in both orders; A's move at the first compare and at each later one |
 | `code_step` | deck | core and TIA with the LO static: the DC step and the IF phasor's settling after a 1-LSB change and the mid-code carry, 40 draws |
 | `model_cg` | command | the LO tuned and the wanted tone run as in `chain`, then the model's conversion gain at the LO and IF that the tone run measured, and its DSB noise figure estimate |
 | `model_codes` | command | the model's code table of paths 2 and 3 at all 32 codes: step departure from one LSB, code 0 and code 31 gains |
 | `model_trim` | command | one mismatch draw a sample, 40 a corner: the model's table, the search in Icarus on it, rejection before and after trim at the fundamental and fifth harmonic, the draw's phase and gain spreads |
-| `logic` | command | the trim logic's self-checking testbench in Icarus (`logic/cal_tb.sv`: a rejected step before a path change, early, late and missing starts, nulls at codes 0 and 31, a comparator stuck at either value, every trial better, and nine `model_trim` draws, three a corner, copied by `tests/cases/trim_tables.py`) and its reset test (`logic/cal_reset_tb.sv`) |
+| `logic` | command | the trim logic's self-checking testbench in Icarus (`logic/cal_tb.sv`: a rejected step before a path change, a wrong first vote on every trial, early, late and missing starts, nulls at codes 0 and 31, a comparator stuck at either value, every trial better, and nine `model_trim` draws, three a corner, copied by `tests/cases/trim_tables.py`; every trial must follow a reference reading of the best code, and the detector must idle with both holds high while the sequencer is in reset) and its reset test (`logic/cal_reset_tb.sv`) |
 | `flow` | command | the trim logic through the stock OpenROAD flow; worst slack of the two corners and routing violations |
 
 Each whole-circuit run prints the Vds − Vdsat margin of every current source at

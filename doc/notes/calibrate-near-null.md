@@ -13,20 +13,23 @@ than (20, 18), and four compares later read it better, with residuals of
 
 ## Cause
 
-The cause is not found. Two runs by hand narrow it.
+Two runs by hand narrowed it. An idle comparator did not explain it: the
+rectifier and comparator alone at tt (nominal devices, ideal tones of 4.0 and
+2.3 mV) decided right after the same 10 us with no clock, holding 823.9
+against 826.0 mV. In the same pair a held best reading moved by +2.3 mV at the
+first compare after it was written and by -0.5 mV at each later one.
 
-- An idle comparator is not enough to explain it. The rectifier and
-  comparator alone at tt (nominal devices, ideal tones of 4.0 and 2.3 mV)
-  decided right after the same 10 us with no clock, holding 823.9 against
-  826.0 mV.
-- The comparator's kickback is the main suspect. In the same pair at tt, a
-  held best reading moved by +2.3 mV at the first compare after it was
-  written, and by -0.5 mV at each compare after that. `detect` prints
-  2.2 to 6.0 mV of kickback on the cap that is not written. Near the null,
-  a held difference is about 2 mV.
+`detect_start` then showed the cause of the stuck draws: the first write of
+cap B from its power-up level moves the held reference on A by 3.0 mV at tt
+and 5.2 mV at ff_hot, and every trial of the first round was compared with
+that one reading and its noise (`doc/notes/search-first-decisions.md`).
+Draw 2 at ss_cold's disagreeing decisions were not traced further.
 
 ## Fix
 
-Not fixed yet. The kickback on the held caps is to be cut and the draws run
-again. The draws stand in `signoff/pending` as `calibrate_stuck_decision` and
-`calibrate_near_null`.
+The sequencer holds both caps at the idle level in reset and writes the first
+reading to both, and the search reads the best code again before every trial
+and decides a trial by two agreeing votes of up to three
+(`doc/notes/search-first-decisions.md`). The draws have not been run again
+with that logic, and stand in `signoff/pending` as
+`calibrate_stuck_decision` and `calibrate_near_null`.
