@@ -202,7 +202,7 @@ high res and cap) and ff_hot (ff, 1.98 V, 85 C, low res and cap).
 | LO range uncovered, -40 and 85 C (`lo_range`) | MHz | 0 | 0 | 0 | 0 | `lo_range`, schematic |
 | LO phase spacing at the quads, sigma of 40 (`lo_phase`) | deg | ≤ 2 | 1.20 | 1.18 | 1.52 | `lo_phase`, schematic |
 | Gm a side at 5 MHz (`gm_5mhz`) | mS | ≥ 2 | 2.28 | 2.49 | 2.10 | `gm`, extracted |
-| Gm common-mode loop phase margin (`gm_cm_pm`) | deg | ≥ 45 | 58.8 | 69.7 | 53.1 | `gm`, extracted |
+| Gm common-mode loop phase margin (`gm_cm_pm`), with an ideal stand-in (20 kohm, 0.5 pF) for the TIA's inputs, not the TIA attached | deg | ≥ 45 | 58.8 | 69.7 | 53.1 | `gm`, extracted |
 | mid-code carry step, nominal (`gm_carry_nominal`) | LSB | 0.75 to 1.25 | 1.11 | 1.22 | 1.02 | `gm`, extracted |
 | carry step spread, sigma of 40 at tt (`gm_carry`) | LSB | ≤ 0.25 | 0.127 | | | `gm`, extracted |
 | comparator offset after auto-zero, sigma of 40 at tt (`comp_offset`) | mV | ≤ 0.3 | 0.099 | | | `comp_offset`, schematic |
