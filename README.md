@@ -26,7 +26,7 @@ the LO fundamental is rejected.
 ## Results
 
 The table is `spec/table.md` of `signoff run signoff/harmix.toml`, run whole by
-`.ci/run` in a clean clone of commit 09302e5 on 2026-12-22 with an empty HOME
+`.ci/run` in a clean clone of commit ef4d08d on 2026-12-23 with an empty HOME
 (verdict SIGNOFF OPEN: every row that failed stands in `signoff/pending`).
 Every whole-circuit bench (`chain`, `compress`, `top`, `top_lsb`, `startup`,
 `tia_stb`, `gm`, `core_startup`, `noise`) simulates the drawn cell `mixgm` from
@@ -34,10 +34,9 @@ its extraction, with the other blocks from their schematics; signoff labels
 such a row "met on the schematic" because the other blocks have no layout.
 The rows marked (model) are figures of the phasor model, whose parameters come
 from runs on the extracted core. `doc/datasheet.md` (section 5) gives every
-row at each corner. The run took 404.6 CPU-min and 99 min wall, with four
-`make calibrate` runs sharing the eight cores; it was not repeated alone, so
-whether CI holds the budget of 300 CPU-min on an idle machine is not known
-(`ci_cpu` in `signoff/pending`).
+row at each corner. The run took 311.8 CPU-min and 46 min wall (2749 s), alone
+on an idle eight-core machine: 12 CPU-min over the budget of 300 (`ci_cpu` in
+`signoff/pending`).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -45,8 +44,8 @@ whether CI holds the budget of 300 CPU-min on an idle machine is not known
 | Rejection of a tone 5 MHz above the LO fundamental, nominal devices, mid trim, extracted core (transistors) | at least 35 | 60.358 | dB | ss_cold | 60.358 | 66.454 | met on the schematic |
 | Part of 798 to 826 MHz that no coarse code reaches over the control-voltage range (transistors) | at most 0 | 0 | MHz | tt temp=-40 | 0 | 0 | met on the schematic |
 | Gain change at -32 dBm in-band input against small-signal gain, absolute (transistors) | at most 1 | 0.0042501 | dB | ss_cold | 0.0042501 | 0.0042501 | met on the schematic |
-| Total supply power, whole circuit running (transistors) | at most 4.5 | 3.9786 | mW | tt | 3.9786 | 3.9786 | met on the schematic |
-| Fundamental rejection after trim, worst of 40 fixed-seed mismatch draws at each corner (model) | at least 30 | 39.18 | dB | ss_cold sample 1 | 39.18 | 66.483 | met on the schematic |
+| Total supply power, whole circuit running (transistors) | at most 4.5 | 3.9784 | mW | tt | 3.9784 | 3.9784 | met on the schematic |
+| Fundamental rejection after trim, worst of 40 fixed-seed mismatch draws at each corner (model) | at least 30 | 39.18 | dB | ss_cold sample 1 | 39.18 | 66.195 | met on the schematic |
 | Whole circuit with its sequencer: three better-or-worse decisions on 4-LSB trim steps under the start-up tone, all right (transistors) | at least 3 | 3 |  | tt | 3 | 3 | met on the schematic |
 | Whole circuit with its sequencer: three decisions on 1-LSB trim steps around the optimum, all right (transistors) | at least 3 | 3 |  | tt | 3 | 3 | met on the schematic |
 | TIA differential loop phase margin, with its real source and load (transistors) | at least 45 | 86.05 | deg | tt | 86.05 | 90.554 | met on the schematic |
@@ -55,8 +54,8 @@ whether CI holds the budget of 300 CPU-min on an idle machine is not known
 | Model conversion gain against the transistor chain's, absolute difference (model) | at most 1 | 0.042321 | dB | ff_hot | 0.023397 | 0.042321 | met on the schematic |
 | Self-checking bench of the trim logic around the model: failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Worst setup slack of the routed trim logic, slow and fast corners, 5% derate | at least 0 | 15.535 | ns | tt | 15.535 | 15.535 | met |
-| Worst hold slack of the routed trim logic, slow and fast corners, 5% derate | at least 0 | 0.0986 | ns | tt | 0.0986 | 0.0986 | met |
+| Worst setup slack of the routed trim logic, slow and fast corners, 5% derate | at least 0 | 15.348 | ns | tt | 15.348 | 15.348 | met |
+| Worst hold slack of the routed trim logic, slow and fast corners, 5% derate | at least 0 | 0.1228 | ns | tt | 0.1228 | 0.1228 | met |
 | Routing DRC and antenna violations of the trim logic | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Double-sideband noise figure, estimate from .noise of the IF chain with switch resistance | at most 18 | 21.366 | dB | ff_hot | 17.166 | 21.366 | missed on the schematic (stretch) |
 | 5th-harmonic rejection after trim, worst of 40 draws (model) | at least 25 | 22.856 | dB | ff_hot sample 23 | 22.856 | 59.708 | missed on the schematic (stretch) |
@@ -76,9 +75,14 @@ whether CI holds the budget of 300 CPU-min on an idle machine is not known
 | Difference between hold caps A and B for one input (transistors) | at most 0.3 | 0.17066 | mV | ss_cold | 0.042006 | 0.17066 | met on the schematic |
 | Change of a 7 mV reading when a 20 mV DC step at the TIA output precedes it by the settle time (transistors) | at most 1.5 | 0.8017 | mV | ss_cold | 0.063163 | 0.8017 | met on the schematic |
 | Decisions on 5 % steps at 7 and 30 mV in both orders, 8 start phases, IF of 4.7 and 5.3 MHz, all right (transistors) | at least 67 | 67 |  | tt | 67 | 67 | met on the schematic |
+| Decisions from power-up in the search's order, four 5 % trials at 7 mV against one reference, both orders, all right (transistors) | at least 8 | 8 |  | tt | 8 | 8 | met on the schematic |
 | Differential DC step at the TIA output for a 1-LSB change and the carry 16 to 15, worst under mismatch (transistors) | at most 20 | 34.324 | mV | ss_cold sample 25 | 1.1433 | 34.324 | missed on the schematic |
 | Error of the TIA output's IF phasor over one period from the start of integration, 150 ns after a code change, as a fraction of its step (transistors) | at most 0.1 | 0.21893 |  | ff_hot sample 6 | 0.0062597 | 0.21893 | missed on the schematic |
 | Largest departure of a 1-code step from one LSB in the model's code table of paths 2 and 3 (model) | at most 0.5 | 0.20672 | LSB | ss_cold | 0.04526 | 0.20672 | met on the schematic |
+
+The phase margin of the Gm common-mode loop is that of `benches/gm.sp`, whose
+Gm outputs see an ideal stand-in for the TIA's inputs (20 kohm and 0.5 pF),
+not the TIA attached.
 
 The drawn cell's own configuration, `signoff/core.toml`, passed whole in the
 same run (SIGNOFF PASS: DRC with KLayout's deck and Magic's rules, LVS,

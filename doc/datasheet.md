@@ -12,8 +12,10 @@ third of the RF. Three double-balanced passive NMOS quads are driven at LO phase
 n·k·120 degrees, so the third harmonic adds in the three paths while the
 fundamental, fifth and seventh cancel in the current sum. Each path has an
 inverter transconductor; paths 2 and 3 carry a 5-bit gain trim of binary
-segments (gain (84 + code)/100), which nulls the fundamental residual that
-mismatch leaves. A TIA, a rectifier with integrate-and-dump and hold, and an
+segments, about 0.97 % of the path's gain a code (code 0 and code 31 at
+-15.6 % and +14.5 % against code 16 at tt; `gm`, clean-clone CI run of
+ef4d08d, extracted), which nulls the fundamental residual that mismatch
+leaves. A TIA, a rectifier with integrate-and-dump and hold, and an
 auto-zeroed StrongARM comparator give the better-or-worse decisions that the trim
 search uses at start-up. The technique follows the third-harmonic front end of
 "Ultra-Low Power Receivers for IoT Applications: A Review", Section IV.
@@ -175,7 +177,7 @@ rejection at the codes found is `rej_after_db`.
 
 ## 5. Performance
 
-The table below gives the figures of the clean-clone CI run of commit 09302e5
+The table below gives the figures of the clean-clone CI run of commit ef4d08d
 (`.ci/run`, empty HOME; SIGNOFF OPEN with only the rows of `signoff/pending`
 open). "extracted" marks a bench that simulates the drawn cell `mixgm` from
 its extraction, with the other blocks from their schematics; "schematic" marks
@@ -213,6 +215,7 @@ high res and cap) and ff_hot (ff, 1.98 V, 85 C, low res and cap).
 | hold caps A against B (`detect_ab`) | mV | ≤ 0.3 | 0.042 | 0.171 | 0.051 | `detect`, schematic |
 | reading change after a 20 mV DC step (`detect_dc_step`) | mV | ≤ 1.5 | 0.52 | 0.80 | 0.06 | `detect`, schematic |
 | decisions on 5 % steps at 4.7 and 5.3 MHz, 8 phases (`detect_if`) | | 67 | 67 | 67 | 67 | `detect_if`, schematic |
+| decisions from power-up in the search's order, four 5 % trials at 7 mV against one reference, both orders (`detect_start`) | | 8 | 8 | 8 | 8 | `detect_start`, schematic |
 | DC step at the TIA output, 1 LSB and the carry, worst of 40 (`code_dc_step`) | mV | ≤ 20 | 31.4 (missed) | 34.3 (missed) | 27.1 (missed) | `code_step`, schematic |
 | IF phasor error 150 ns after a code change, worst of 40 (`code_settle`) | | ≤ 0.1 | 0.052 | 0.040 | 0.219 (missed) | `code_step`, schematic |
 | LO lines of the drawn cell, largest difference (`lo_lines`) | fF | ≤ 2 | 0.49 | 0.49 | 0.49 | `lines` (`signoff/core.toml`), extracted |
@@ -220,9 +223,9 @@ high res and cap) and ff_hot (ff, 1.98 V, 85 C, low res and cap).
 | unknown outputs after reset (`logic_reset`) | | 0 | 0 | | | `logic`, RTL in Icarus |
 | DSB noise figure, estimate from .noise (`nf`, stretch) | dB | ≤ 18 | 19.3 (missed) | 17.2 | 21.4 (missed) | `noise`, extracted |
 | model conversion gain against the chain's (`model_cg`) | dB | ≤ 1 | 0.04 | 0.02 | 0.04 | `model_cg`, model against extracted |
-| rejection after trim, worst of 40 draws (`trim`) | dB | ≥ 30 | 42.6 | 39.2 | 42.6 | `model_trim`, model |
+| rejection after trim, worst of 40 draws, each searched with 20 noisy tables (`trim`) | dB | ≥ 30 | 41.0 | 39.2 | 39.9 | `model_trim`, model |
 | rejection at mid code, worst of 40 draws (printed beside) | dB | | 26.6 | 25.3 | 25.6 | `model_trim`, model |
-| 5th-harmonic rejection after trim, worst of 40 (`h5_rej`, stretch) | dB | ≥ 25 | 25.8 | 26.3 | 22.9 (missed) | `model_trim`, model |
+| 5th-harmonic rejection after trim, worst of 40 (`h5_rej`, stretch) | dB | ≥ 25 | 25.6 | 26.3 | 22.9 (missed) | `model_trim`, model |
 | largest code-step departure from 1 LSB, paths 2 and 3 (`model_dnl`) | LSB | ≤ 0.5 | 0.10 | 0.21 | 0.05 | `model_codes`, model |
 | DSB noise figure, model estimate (printed) | dB | | 28.3 | 26.5 | 30.0 | `model_cg`, model |
 
@@ -245,46 +248,52 @@ switching, the chain's pins carry about 0.17 of the voltage behind the balun
 reads about 9 dB low; the referral stands in `signoff/pending` as
 `nf_referral`. The model's estimate (section 4.3), which takes the source's
 noise through the switching quads, reads 28.3, 26.5 and 30.0 dB at tt, ss_cold
-and ff_hot. The IF chain's own noise (Gm, gate bias, TIA) makes 83 to 87 % of
+and ff_hot. The IF chain's own noise (Gm, gate bias, TIA) makes 82 to 87 % of
 its output noise and the switches 12 to 17 %; each IF side sees 385 to 407
 ohm from the quads and pins.
 
 ### 5.1 Trim over mismatch
 
 `model_trim` draws 40 fixed-seed mismatch samples at each corner; each is one
-draw of the whole front end's devices, and the model runs the search on it.
-The table gives the worst and the median of the 40, and the spreads that the
-draws held, from the clean-clone CI run of ce63aba (model, with its
-parameters from runs on the extracted core).
+draw of the whole front end's devices, and the model runs the search on it,
+once on the plain table and twenty times with each reading's noise, the DC
+steps and the held reference's moves (section 4.3). A draw's figure after the
+search is the worst of its twenty. The table gives the worst and the median
+of the 40, and the spreads that the draws held, from the clean-clone CI run of
+ef4d08d (model, with its parameters from runs on the extracted core).
 
 | figure | unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | rejection at mid code, worst / median | dB | 26.6 / 35.0 | 25.3 / 34.4 | 25.6 / 33.5 |
-| rejection after the search, worst / median (`trim`, at least 30) | dB | 41.2 / 48.2 | 39.3 / 49.9 | 42.0 / 48.9 |
-| rejection at the table's best code, worst | dB | 46.3 | 45.6 | 46.4 |
-| draws ending 0 / 1 LSB from the best code | | 29 / 11 | 34 / 6 | 29 / 11 |
-| 5th-harmonic rejection after trim, worst (`h5_rej`, stretch, at least 25) | dB | 25.8 | 26.3 | 22.9 (missed) |
-| phase spacing at the quads, 2-1 / 3-2 / 1-3, sigma | deg | 1.21 / 1.08 / 0.97 | 1.19 / 1.09 / 1.00 | 1.54 / 1.32 / 1.14 |
-| gain of paths 2 and 3 against path 1, sigma | % | 0.33 / 0.35 | 0.39 / 0.41 | 0.28 / 0.30 |
-| comparator offset, sigma | mV | 0.099 | 0.089 | 0.28 |
-| largest DC step at the TIA output between neighbouring codes | mV | 9.5 to 40.2 | 11.7 to 44.7 | 7.7 to 35.5 |
+| rejection after the search, worst of 20 noisy searches a draw, worst / median (`trim`, at least 30) | dB | 41.0 / 46.8 | 39.2 / 48.0 | 39.9 / 46.3 |
+| rejection after the search on the plain table, worst / median | dB | 43.8 / 48.6 | 39.2 / 49.9 | 42.6 / 49.2 |
+| rejection at the table's best code, worst | dB | 46.3 | 45.2 | 46.3 |
+| draws ending 0 / 1 LSB from the best code, in their worst noisy search | | 18 / 22 | 22 / 18 | 15 / 25 |
+| one reading's noise, IF amplitude | mV | 0.70 to 0.79 | 0.65 to 0.74 | 0.70 to 0.79 |
+| 5th-harmonic rejection after trim, worst (`h5_rej`, stretch, at least 25) | dB | 25.6 | 26.3 | 22.9 (missed) |
+| phase spacing at the quads, 2-1 / 3-2 / 1-3, sigma | deg | 1.19 / 1.07 / 0.96 | 1.17 / 1.07 / 0.99 | 1.52 / 1.30 / 1.12 |
+| gain of paths 2 and 3 against path 1, sigma | % | 0.32 / 0.34 | 0.39 / 0.41 | 0.28 / 0.30 |
+| comparator offset, sigma | mV | 0.098 | 0.088 | 0.28 |
+| largest DC step at the TIA output between neighbouring codes | mV | 9.5 to 41.0 | 10.8 to 45.4 | 7.7 to 36.3 |
 
-No draw ends more than one LSB from its table's best code on either path.
-The worst draws are those where coordinate descent on axes 120 degrees apart
-stops one LSB short on both paths, as the plan expects. With the DC steps taken at the
-worst-case bounds instead of `detect`'s figures, one ff_hot draw ended 6 LSB
-away at 26.6 dB (`doc/notes/model-trim-detector.md`). The 5th-harmonic row is
-missed at ff_hot by the draw with the largest phase errors, because trimming
+No draw ends more than one LSB from its table's best code on either path, in
+any of its searches. The worst draws are those where coordinate descent on
+axes 120 degrees apart stops one LSB short on both paths, as the plan
+expects. With the DC steps taken at the worst-case bounds instead of
+`detect`'s figures, one ff_hot draw ended 6 LSB away at 26.6 dB
+(`doc/notes/model-trim-detector.md`). The 5th-harmonic row is missed at
+ff_hot by the draw with the largest phase errors (draw 23), because trimming
 the fundamental moves the fifth's residual by the phase errors that it nulls.
-The phase spacings match `lo_phase`'s own 40 draws (1.19, 1.06 and 0.95 deg at
-tt in the CI run of bbca89e) within 0.03 deg, and the comparator offset at tt
-matches `comp_offset`.
+The phase spacings match `lo_phase`'s own 40 draws (1.19, 1.06 and 0.95 deg
+at tt in the CI run of bbca89e) within 0.01 deg, and the comparator offset at
+tt matches `comp_offset` (0.099 mV).
 
 ![rejection before and after trim, 40 draws a corner](trim.png)
 
-Fundamental rejection at mid code and after the search for the 40 draws at
-each corner, with the 30 dB row dashed (`model_trim`, clean-clone CI run of
-ce63aba, model). Drawn by `doc/plots.py` from the run's `model_trim` folder.
+Fundamental rejection at mid code and after the search (the worst of each
+draw's twenty noisy searches) for the 40 draws at each corner, with the 30 dB
+row dashed (`model_trim`, clean-clone CI run of ef4d08d, model). Drawn by
+`doc/plots.py` from the run's `model_trim` folder.
 
 ### 5.2 First cut
 
@@ -367,7 +376,7 @@ disagreeing decisions is not known until the draws are run again
 |---|---|---|---|
 | LO | `circuits/lo_vco.spice` | three-stage current-starved differential ring with cross pairs; starving current in units of about 2.7 uA from a (vdd − Vgs)/R reference, two always on and 1, 2, 4 and 8 on the coarse code; vctrl adds up to about 2.7 units, about two code steps; en low holds the ring at rest | see `top.power_mw` (whole circuit) |
 | mixer quad | `circuits/mixer_quad.spice` | NMOS switches W 5 um in two fingers, Ron about 90 ohm at full gate drive; W 10 um loaded the 400 ohm pins to about 30 ohm (`doc/notes/mixer-pin-loading.md`) | none |
-| Gm | `circuits/gm_trim.spice` | inverter pair in weak inversion (gm/Id near 24 n, 17 p), shared header and footer, 84 units main plus binary trim segments of 1 to 16 units; gain (84 + code)/100; a unit is a 8u/2u header, 5u inverters (L 0.35 p, 0.26 n) and a 7.5u/1.5u footer, weights set by W in fingers of 7.5 um or wider for the headers and footers | about 1 uA a unit, 100 units a path |
+| Gm | `circuits/gm_trim.spice` | inverter pair in weak inversion (gm/Id near 24 n, 17 p), shared header and footer, 84 units main plus binary trim segments of 1 to 16 units; a step of 0.96 to 0.98 % of code 16's gain a code, code 0 at 0.843 to 0.846 and code 31 at 1.142 to 1.146 of it over tt, ss_cold and ff_hot (`gm_code0_ratio`, `gm_code31_ratio`, clean-clone CI run of ef4d08d, extracted); a unit is a 8u/2u header, 5u inverters (L 0.35 p, 0.26 n) and a 7.5u/1.5u footer, weights set by W in fingers of 7.5 um or wider for the headers and footers | about 1 uA a unit, 100 units a path |
 | core | `circuits/core.spice` | the drawn cell `mixgm` (`circuits/mixgm.spice`: three quads and three Gm), Cac 4 pF with 1.3 Mohm gate bias, trip-point replica for vcm, pfet-input common-mode loop on a 2 × 3 pF integrator, 20 pF on vbn and 10 pF on vbp against the segments' switching kick, power-up precharge of the Gm gates | bias 5 uA in |
 | TIA | `circuits/tia.spice` | two-stage Miller amplifier, W 360 um input pair at 40 uA a side in weak inversion, Cc 0.52 pF, R_F 20 kohm and C_F 0.3 pF, CMFB pair W 60 with 9 kohm degeneration, start-up sinks | bias 5 uA in |
 | rectifier | `circuits/rect.spice` | 0.6 pF and 67 kohm coupling (4 MHz corner), weak-inversion pair with commutator and mirror, a gate of one IF period from the limited sign (latch, XOR and two flip-flops), integrator with dump, follower and two hold caps A and B with half-size dummies | bias 5 uA in |
@@ -506,56 +515,60 @@ them.
 The whole-circuit benches run on the drawn cell's extraction (350 transistors
 and 1,460 capacitors), which costs about 1.6 times the schematic's CPU
 (`doc/notes/ci-extraction-cost.md`). The table gives the CPU of the clean-clone
-CI runs of commits 6f1adbe and ce63aba: each command bench prints its own
-(`cpu_min`, the ngspice runs it started); for the deck benches the table gives
-the sum of their runs' wall times in the run of 6f1adbe, with up to eight runs
-at once on eight cores, which the run of ce63aba did not split out. The first
-cut's column is its clean-clone CI run of 0a7e639 on the schematic.
+CI runs of commits ce63aba and ef4d08d, each alone on an idle eight-core
+machine: each command bench prints its own (`cpu_min`, the ngspice runs it
+started, not its Python); for the deck benches, which run ngspice on one
+thread, the last column gives the sum of their runs' wall times in the run of
+ef4d08d, read from the run folders' file times. The first cut's column is its
+clean-clone CI run of 0a7e639 on the schematic.
 
-| bench | runs | first cut (min) | 6f1adbe (min) | ce63aba (min) |
+| bench | runs | first cut (min) | ce63aba (min) | ef4d08d (min) |
 |---|---|---|---|---|
-| top | 3 corners | 112.3 CPU | 26.4, 21.7, 28.1 CPU | 10.6, 13.5, 15.8 CPU (tt, ss_cold, ff_hot) |
-| top_lsb | tt | 36.1 CPU | 26.1 CPU | 16.1 CPU |
-| chain | 3 corners | 87.6 CPU | 14.2, 14.3, 14.0 CPU | 5.5, 6.0, 6.0 CPU |
-| compress | ss_cold | 26.6 CPU | 14.2 CPU | 5.6 CPU |
-| startup | 3 corners | 65.8 wall | 5.9, 4.9, 5.8 CPU | 3.5, 2.6, 3.8 CPU |
-| model_cg | 3 corners | | | 5.7, 6.2, 5.9 CPU |
-| model_codes | 3 corners | | | 1.2, 1.0, 1.2 CPU |
-| model_trim | 40 draws a corner | | | 25.6, 24.5, 26.1 CPU (0.52 to 0.88 a draw) |
-| lo_phase | 40 draws a corner | | 19 wall | |
-| detect | 3 corners | | 17 wall | |
-| comp_offset | 40 draws at tt | | 17 wall | |
-| gm | 3 corners and 40 draws at tt | | 7 wall | |
-| tia_stb | 3 corners | | 7 wall | |
-| core_startup | 3 corners × 5 ramps | | 6 wall | |
-| lo_range | 3 corners × 2 temperatures | 58.6 wall | 4 wall | |
-| noise | 3 corners | | under 1 wall | |
-| logic, flow | RTL in Icarus; OpenROAD on one core | | 5 wall | |
-| `signoff/core.toml` | DRC, LVS, extraction, lines, layout fault | | 5 wall | |
+| top | 3 corners | 112.3 CPU | 10.6, 13.5, 15.8 CPU (tt, ss_cold, ff_hot) | 16.0, 12.7, 16.0 CPU |
+| top_lsb | tt | 36.1 CPU | 16.1 CPU | 14.8 CPU |
+| chain | 3 corners | 87.6 CPU | 5.5, 6.0, 6.0 CPU | 6.0, 6.1, 6.3 CPU |
+| compress | ss_cold | 26.6 CPU | 5.6 CPU | 6.4 CPU |
+| startup | 3 corners | 65.8 wall | 3.5, 2.6, 3.8 CPU | 2.5, 2.3, 2.6 CPU |
+| model_cg | 3 corners | | 5.7, 6.2, 5.9 CPU | 4.2, 4.2, 3.9 CPU |
+| model_codes | 3 corners | | 1.2, 1.0, 1.2 CPU | 1.1, 1.0, 1.0 CPU |
+| model_trim | 40 draws a corner | | 25.6, 24.5, 26.1 CPU (0.52 to 0.88 a draw) | 26.9, 26.9, 25.9 CPU (0.54 to 0.81 a draw) |
+| detect_if | 3 corners | | | 38.8 wall (about 13 a corner) |
+| detect | 3 corners | | | 18.2 wall |
+| code_step | 40 draws a corner | | | 17.6 wall |
+| lo_phase | 40 draws a corner | | | 9.2 wall |
+| detect_start | 3 corners | | | 9.0 wall |
+| comp_offset | 40 draws at tt | | | 8.0 wall |
+| gm | 3 corners and 40 draws at tt | | | 3.3 wall |
+| tia_stb | 3 corners | | | 2.5 wall |
+| lo_range | 3 corners × 2 temperatures | 58.6 wall | | 2.5 wall |
+| core_startup | 3 corners × 5 ramps | | | 2.1 wall |
+| noise | 3 corners | | | 0.3 wall |
 
-CI of 09302e5, with `detect_if` and `code_step` added and the frame at 24
-cycles, took 404.6 CPU-min and 99 min wall (5960 s), with four `make
-calibrate` runs sharing the eight cores, so its CPU is inflated as noted
-below. Its whole-circuit benches printed `top` 23.9, 22.1 and 26.1 CPU-min
-(tt, ss_cold, ff_hot), `top_lsb` 24.5, `chain` 9.2, 9.1 and 8.9 and
-`compress` 9.2, each about twice the same bench in the idle run of ce63aba.
-It was not repeated alone, and `ci_cpu` stands in `signoff/pending`.
+CI of ef4d08d took 311.8 CPU-min and 46 min wall (2749 s) in all, alone on an
+idle eight-core machine: 12 CPU-min over the budget of 300, which stands in
+`signoff/pending` as `ci_cpu`. Against the run of ce63aba (246.3 CPU-min, 36
+min wall) it adds `detect_if` (67 readings at 0.1 ns steps, about 39 CPU-min),
+`code_step` (120 draws, about 18), `detect_start` (about 9) and frames 50 %
+longer in `top`, `top_lsb` and `detect`. A draw of `model_trim` spends about
+25 s of its ngspice CPU in the network's 22 AC runs, each of which finds the
+operating point again by gmin stepping, 13 s in the comparator's offset, 6 s
+in the ring and 5 s in the IF chain's `.noise`; its twenty searches in Icarus
+take about 1 s. Nodesets from a first operating point took each later one from
+about 1.6 to 1.1 s on one tt draw by hand, not enough to bring CI within the
+budget, and were not taken. CI of 72edddc printed 777.2 CPU-min and stopped
+`detect_if` at the default 30 minutes at all three corners, against about 13
+minutes a corner here on the same deck; the machine's other load during that
+run was not recorded. `detect_if` now has 60 minutes.
 
-CI of ce63aba, with the model's three benches and its planted fault added,
-took 246.3 CPU-min and 36 min wall (2176 s) in all, alone on an idle 8-core
-machine, within the budget of 300 CPU-min. The same whole-circuit benches
-printed 40 to 60 % less CPU than in the runs of 6f1adbe (264.9 CPU-min in
-all) and 47ed983 (324.3), which other jobs shared: the CPU that a run prints
-grows when other jobs share the machine. The model's benches take 103 of
-the 246 CPU-min, `model_trim` 76 of them. `top` and `top_lsb` take 30 ps
-steps in their tuning, their placing run and their readings, `chain` and
-`compress` let the 20 ps largest step set every step of their tuning and tone
-runs, the trims of `top` are held behind 100 ohm rather than through ten kit
-buffer cells, the LO's unit legs are one instance each, and `comp_offset` ends
-after seven decisions. The cuts made and the ones tried and dropped are listed
-in `doc/notes/ci-extraction-cost.md`; device bypass, looser tolerances, a
-40 ps largest step everywhere and 30 ps in `chain` moved the simulated LO
-between the run that places the tones and the tone run, and were dropped.
+`top` and `top_lsb` take 30 ps steps in their tuning, their placing run and
+their readings, `chain` and `compress` let the 20 ps largest step set every
+step of their tuning and tone runs, the trims of `top` are held behind 100 ohm
+rather than through ten kit buffer cells, the LO's unit legs are one instance
+each, and `comp_offset` ends after seven decisions. The cuts made and the ones
+tried and dropped are listed in `doc/notes/ci-extraction-cost.md`; device
+bypass, looser tolerances, a 40 ps largest step everywhere and 30 ps in
+`chain` moved the simulated LO between the run that places the tones and the
+tone run, and were dropped.
 
 ### 7.2 Crossings
 
@@ -606,20 +619,28 @@ crossings in single runs, but was not run through CI at this release.
 ## 8. Open items
 
 `signoff/pending` lists every figure not met and every part not built yet,
-with its reason and best figure; CI prints it. In short, at this release:
+with its reason and best figure; CI prints it. In short, at this release
+(figures of the clean-clone CI run of ef4d08d unless named):
 
-- the held-reading gain and the DC-step share that `model_trim` takes from
-  `detect`'s figures, typed in, rather than from a run of each draw
-  (`model_trim_detector`, section 4.3 and `doc/notes/model-trim-detector.md`);
+- the DC step at the TIA output for a 1-LSB change and the carry
+  (`code_dc_step`), 31.4 to 34.3 mV against 20 mV, and the IF's settling 150
+  ns after a code change (`code_settle`), 0.219 at ff_hot against 0.1, both
+  after three recorded attempts (`doc/notes/core-code-step.md`);
 - the A/B difference of the hold caps at the ss_cold_hv crossing
   (`crossing_detect_ab`, 0.45 mV against 0.3 mV, section 7.2);
-- the rectifier's reading after a 20 mV DC step (`detect_dc_step`), 1.87 to
-  3.01 mV against 1.5 mV at the corners and up to 4.05 mV at the crossings,
-  after three recorded attempts (`doc/notes/rect-dc-step.md`);
-- the stretch row `nf`, an estimate of 17.4 to 21.4 dB against 18 dB, which
-  reads about 9 dB low because it refers the noise through the static pin
-  divider (`nf_referral`, section 5); the model's estimate is 26.6 to 29.9 dB;
+- the noise bench's referral through the static pin divider (`nf_referral`,
+  section 5); the stretch row `nf` reads 17.2 to 21.4 dB against 18 dB, the
+  model's estimate 26.5 to 30.0 dB;
+- the held-reading gain, the DC-step share and the held reference's moves
+  that `model_trim` takes from `detect` and `detect_start`, typed in, rather
+  than from a run of each draw (`model_trim_detector`, section 4.3);
 - the stretch row `h5_rej`, 22.9 dB in the worst draw at ff_hot against
   25 dB (section 5.1);
+- CI's CPU, 311.8 CPU-min against 300 (`ci_cpu`, section 7.1);
+- the start-up tone of `top`, placed from another deck's LO, so that its IF
+  is 4.35 MHz at ff_hot (`top_if`);
+- the `make calibrate` draws that stopped short of their best codes at
+  09302e5, not yet run again with the present search
+  (`calibrate_stuck_decision`, `calibrate_near_null`, section 5.3);
 - the drawn cell's header and footer margins, which the extraction no longer
   lets a bench print (`doc/design_review.rst`, LR-5).

@@ -84,3 +84,10 @@ the row. A comparator stuck high or low now takes the search to codes
 a rule that made a stuck comparator read not better (a yes needed from each
 cap) would reject a better trial on a single wrong vote, as the
 confirm-better attempt above does, and was not taken.
+
+In the clean-clone CI run of ef4d08d, `detect_start` read 8 of 8 at tt,
+ss_cold and ff_hot with the moves above, and `model_trim` (model, twenty noisy
+searches a draw, worst of them) gave 41.0, 39.2 and 39.9 dB worst of 40 at
+tt, ss_cold and ff_hot against 26.6, 25.3 and 25.6 dB at mid code; no draw
+ended more than 1 LSB from its table's best code. The `make calibrate` draws
+on transistors have not been run again with this search.
