@@ -35,8 +35,10 @@ such a row "met on the schematic" because the other blocks have no layout.
 The rows marked (model) are figures of the phasor model, whose parameters come
 from runs on the extracted core. `doc/datasheet.md` (section 5) gives every
 row at each corner. The run took 311.8 CPU-min and 46 min wall (2749 s), alone
-on an idle eight-core machine: 12 CPU-min over the budget of 300 (`ci_cpu` in
-`signoff/pending`).
+on an idle eight-core machine; a second clean-clone run, of e28c8db (documents
+alone changed), took 377.3 CPU-min and 55 min wall on the same machine, its
+benches printing 20 to 60 % more CPU. CI is 12 to 77 CPU-min over the budget
+of 300 (`ci_cpu` in `signoff/pending`).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|

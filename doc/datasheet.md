@@ -546,8 +546,14 @@ clean-clone CI run of 0a7e639 on the schematic.
 
 CI of ef4d08d took 311.8 CPU-min and 46 min wall (2749 s) in all, alone on an
 idle eight-core machine: 12 CPU-min over the budget of 300, which stands in
-`signoff/pending` as `ci_cpu`. Against the run of ce63aba (246.3 CPU-min, 36
-min wall) it adds `detect_if` (67 readings at 0.1 ns steps, about 39 CPU-min),
+`signoff/pending` as `ci_cpu`. The clean-clone CI run of e28c8db, whose
+change from ef4d08d is in the documents alone, took 377.3 CPU-min and 55 min
+wall (3317 s) on the same machine, also alone: its command benches printed
+228.9 CPU-min against 186.9 (`top` 25.7, 19.4 and 18.3 against 16.0, 12.7 and
+16.0; `model_trim` 87.6 against 79.8), and `detect_if` took 15.5 against 13.1
+minutes at tt. The same work cost a fifth more in all in the second run on
+this machine. Against the run of ce63aba (246.3 CPU-min, 36
+min wall) CI of ef4d08d adds `detect_if` (67 readings at 0.1 ns steps, about 39 CPU-min),
 `code_step` (120 draws, about 18), `detect_start` (about 9) and frames 50 %
 longer in `top`, `top_lsb` and `detect`. A draw of `model_trim` spends about
 25 s of its ngspice CPU in the network's 22 AC runs, each of which finds the
@@ -636,7 +642,7 @@ with its reason and best figure; CI prints it. In short, at this release
   than from a run of each draw (`model_trim_detector`, section 4.3);
 - the stretch row `h5_rej`, 22.9 dB in the worst draw at ff_hot against
   25 dB (section 5.1);
-- CI's CPU, 311.8 CPU-min against 300 (`ci_cpu`, section 7.1);
+- CI's CPU, 311.8 and 377.3 CPU-min in two runs against 300 (`ci_cpu`, section 7.1);
 - the start-up tone of `top`, placed from another deck's LO, so that its IF
   is 4.35 MHz at ff_hot (`top_if`);
 - the `make calibrate` draws that stopped short of their best codes at
