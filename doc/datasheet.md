@@ -629,7 +629,7 @@ with its reason and best figure; CI prints it. In short, at this release
 (figures of the clean-clone CI run of ef4d08d unless named):
 
 - the DC step at the TIA output for a 1-LSB change and the carry
-  (`code_dc_step`), 31.4 to 34.3 mV against 20 mV, and the IF's settling 150
+  (`code_dc_step`), 27.1 to 34.3 mV against 20 mV, and the IF's settling 150
   ns after a code change (`code_settle`), 0.219 at ff_hot against 0.1, both
   after three recorded attempts (`doc/notes/core-code-step.md`);
 - the A/B difference of the hold caps at the ss_cold_hv crossing
